@@ -1,10 +1,18 @@
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-LEAVES := int1 int2 trim dac dac2 comp bias
+LEAVES := $(basename $(notdir $(wildcard cells/xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist clean
+.PHONY: all netlist dc test clean
+.DEFAULT_GOAL := dc
 
 all: netlist
+
+# MAIN JOB
+# The DC conversion at tt with its figures.
+dc: all
+	signoff sim signoff/ctdsm.toml dc --corner tt
 
 # XSCHEM NETLISTS
 netlist: $(NETLISTS)
@@ -15,6 +23,16 @@ build/xschem/%.spice: cells/xschem/%.sch
 	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  --rcfile $(XSCHEMRC) -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+# TESTS
+# Own tests first, then every sign-off configuration whole, then the open list.
+test: all
+	python3 -m pytest -q tests
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build
