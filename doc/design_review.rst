@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding of the plan's design review is a row below. The test or run named in the last column is not built yet for any row, so every row stands open and is listed in ``signoff/pending``.
+Each finding of the plan's design review is a row below, with the bench or row that covers it. Where that bench is not built yet the row says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -15,7 +15,7 @@ Each finding of the plan's design review is a row below. The test or run named i
      - Noise closed at tt only misses 72 dB at ss_hot.
      - serious
      - Noise budget closed at ss_hot.
-     - noise bench at every corner (not built)
+     - ``noise`` bench (``noise_snr``) at every corner
    * - 2
      - CI time of the whole-circuit runs.
      - serious
@@ -40,7 +40,7 @@ Each finding of the plan's design review is a row below. The test or run named i
      - A high-impedance summing node trips at twice the reference.
      - serious
      - Reset current stored, flat difference integrated.
-     - comp block bench in calibration mode (not built)
+     - ``compcal`` bench (``comp_cal_high``, ``comp_cal_low``) at every corner
    * - 7
      - The next trial code settles during the measurement.
      - serious
@@ -50,7 +50,7 @@ Each finding of the plan's design review is a row below. The test or run named i
      - Standard-Vt PMOS has no operating point at 1.62 V.
      - serious
      - pfet_01v8_lvt for PMOS sources, cascodes, DAC and CMFB.
-     - operating-point check at ss_cold and ss_hot (not built)
+     - ``headroom`` bench (``int1_headroom``) at ss_cold and ss_hot
    * - 9
      - Power table and noise model disagreed.
      - moderate
@@ -99,20 +99,45 @@ Each finding of the plan's design review is a row below. The test or run named i
    * - 18
      - INT1 is trimmed without the source's shunt load on C1.
      - serious
-     - None yet: the ports table sets no source limits.
-     - open, listed in ``signoff/pending``
+     - The input stays connected through calibration, and the ports table sets the source (at least 1 Mohm, at most 2 pF per side, quiet while ``cal_done`` is low).
+     - the corner's source (1 Mohm and ``csrc`` per side) in the ``gmcrange`` and ``noise`` benches, and in ``cal`` and ``dc`` (not built)
    * - 19
      - Balanced DAC switches short the integrating nodes in count 0.
      - serious
      - In count 0 both output switches are off and each DAC current is dumped at the integrator common mode.
-     - dac cell and dc row (not built)
+     - ``dacpulse`` bench (``dac_leak``), and ``dc_error`` (not built)
    * - 20
      - A trimmed gate line cannot settle in 29 ns with low-offset sources.
      - serious
      - Source gate lines held fixed, trim by binary units switched at their cascodes.
-     - trim cell and cal rows (not built)
+     - ``gmcrange`` bench (``trim_step_down``, ``trim_step_up``), and the cal rows (not built)
    * - 21
-     - The comparator has no time to resolve before its decision is sampled.
+     - The comparator's strobe, the logic's capture and the next code all fell on one edge.
      - serious
-     - Latch at count 1, capture and apply the next code at count 2, store only in count 3.
-     - logic bench and comp bench (not built)
+     - One job an edge: latch at count 1, capture and next code at count 2, store in count 3.
+     - logic unit bench and cal rows (not built)
+   * - 22
+     - Trim units switched off at their cascodes kick the shared gate line, and so does a switched reference branch.
+     - serious
+     - Every unit and the reference are steered between load and a dump at the load's voltage during the search, and the unused units are turned off once at the hand-over.
+     - ``gmcrange`` code steps 128 to 64 and 83 to 128, ``compcal``, and ``dc_swing`` over the first conversion cycles (not built)
+   * - 23
+     - The rounding comparison had no half step, and rounding up from 255 wrapped to 0.
+     - moderate
+     - A half-LSB unit used only in the ninth trial, and the result saturated at 255 with ``cal_err``.
+     - the ``half`` unit of ``trim`` and ``trim2``, the logic unit bench and the cal rows (not built)
+   * - 24
+     - A 2 pF source at every corner is worst only at ss.
+     - moderate
+     - The corner's ``csrc`` in the locked corners: 2 pF at ss, none at ff, 1 pF at tt.
+     - ``gmcrange`` and ``noise`` with the corner's ``csrc``, and ``cal``, ``dc`` and ``dc_swing`` (not built)
+   * - 25
+     - The first design counts about 750 devices, so a DC run takes about 8 CPU minutes.
+     - moderate
+     - Cascode gate switches shared across branches, binary units as one kit device with ``m=``.
+     - device count and CPU time in the CI log of ``cal`` and ``dc`` (not built)
+   * - 26
+     - INT2's state reaches 0.56 to 0.65 of its ff_cold branch at 0.9 FS.
+     - minor
+     - INT2's branch raised to 13 uA at tt.
+     - ``dc_swing`` and the model's swing at 0.9 FS (not built)
