@@ -11,3 +11,11 @@ Each note is a failure met while designing a block, with its cause and fix. Figu
 - **Cascode-line mirror out of saturation.** The `vcn` mirror PMOS had -9 mV of margin at ss_hot with the highest code. A wider mirror with a lower V_DSAT fixed it.
 - **No model above L = 20 um.** An nfet_01v8 of L = 24 um gave `could not find a valid modelname`, so the longest NMOS is 20 um.
 - **C1 smaller than planned.** INT1's integrating-node devices (80/20) add about 27 pF of gate capacitance per side, so the floating MIM is about 7 pF (4 x 1.74 pF) instead of the planned 21 pF, to keep gm1 T/C1 at 1/4. The trim calibrates the total.
+
+## trim and trim2
+
+- **Code step kicked the cascode line.** A code step dumped the switched cascode gate lines' charge into `pc`, the branch current collapsed and the first step test read -109 LSB. Cascodes of W/L 1 per uA at L = 0.35 um (less gate charge) and a MOS decoupling capacitor on `pc` keep the bump near 30 mV, and the step error is now within 0.22 LSB.
+- **Alternating ammeter currents.** Trapezoidal integration made the ammeter currents alternate by 2 uA every time step, which read as -1.0 LSB at tt. The benches set `.option method=gear` as a netlist line, because the same option in the `.control` block was not taken.
+- **Narrow units ran hot.** Source units narrower than the reference carried about 5% more current per W/L, which skewed `oa` and `rp` against `sa`. The generator now characterises each geometry and corrects its width, and the branch currents land within 0.5% of plan.
+- **No lvt model at L = 0.15 um.** `pfet_01v8_lvt` has no model at the minimum length, so the logic pull-ups are `pfet_01v8`.
+- **Noise plots renumbered.** ngspice numbers noise plots across a run (noise2, noise3), so a fixed plot name failed. The noise bench runs the analysis twice, selects the plot with `setplot previous`, and reads only the `onoise_total` lines.
