@@ -19,3 +19,6 @@ Each note is a failure met while designing a block, with its cause and fix. Figu
 - **Narrow units ran hot.** Source units narrower than the reference carried about 5% more current per W/L, which skewed `oa` and `rp` against `sa`. The generator now characterises each geometry and corrects its width, and the branch currents land within 0.5% of plan.
 - **No lvt model at L = 0.15 um.** `pfet_01v8_lvt` has no model at the minimum length, so the logic pull-ups are `pfet_01v8`.
 - **Noise plots renumbered.** ngspice numbers noise plots across a run (noise2, noise3), so a fixed plot name failed. The noise bench runs the analysis twice, selects the plot with `setplot previous`, and reads only the `onoise_total` lines.
+- **Trim span short.** The node devices' gm grew as I^0.48 because mobility falls at high V_ov, so gm/C covered only 2.3 of the 2.385 that the range of 0.65 to 1.55 needs. The nodes now run at I less a fixed offset (about 3 uA in INT1, taken off the replica and both output branches by cascoded sinks), with the CMFB acting through NMOS sinks, and the span is 2.6 to 2.87 at every corner.
+- **Output imbalance from the offset.** With the offset the nodes ran at about 0.97 I, so each output leaked up to 2 uA of common-mode current into the next stage. A replica 1.5% (INT1) and 3% (INT2) smaller balances them within 0.3 uA over codes 16 to 239.
+- **CMFB sink noise.** A 12/20 sink at 5 uA added 0.5 nA of INT1's input noise. A 5/20 sink at a higher V_ov cuts its gm.
