@@ -8,14 +8,20 @@ Cref iref 0 1p
 
 Xbias vdd 0 iref pb pc nb nc bias
 
-* GATE LOADS OF THE OTHER BLOCKS
-* Units of W = 1, L = 4 at 1 uA each: trim and trim2 at their highest code (833), both DACs, comparator and integrator sinks.
-Xpload pls pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=900
-Xpcasc pld pc pls vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=900
-Vpload pld 0 0
-Xnload nls nb 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=350
-Xncasc nld nc nls 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=350
-Vnload vdd nld 0
+* GATE LOADS: EVERY BLOCK ON THE BIAS LINES
+* Integrators held in reset and trims at code 128, as the logic holds them while rst_n is low. The blocks draw
+* their supply through one ammeter, so their summed currents are timed as well.
+Vload vdd vl 0
+Vhigh hi 0 {vdd}
+Xtrim1 vl 0 pb pc i1p i1n oa1 ob1 rp1 hi 0 0 0 0 0 0 0 0 0 trim
+Xint1 vl 0 i1p i1n o1p o1n c1p c1n oa1 ob1 rp1 cm1 cmf1 cmf1 pb pc nb nc hi 0 0 int1
+Xtrim2 vl 0 pb pc o1p o1n oa2 ob2 rp2 hi 0 0 0 0 0 0 0 0 0 trim2
+Xint2 vl 0 o1p o1n o2p o2n c2p c2n oa2 ob2 rp2 cm2 cmf2 cmf2 pb pc nb nc hi 0 0 int2
+Xdac1 vl 0 i1p i1n o1p o1n cm1 ccr pb pc nb nc 0 0 0 0 0 dac
+Xdac2 vl 0 o1p o1n cm2 pb pc nb nc 0 0 dac2
+Xcomp vl 0 o2p o2n c1p c1n ccr pb nb 0 0 0 0 q qb comp
+Rsp i1p 0 1meg
+Rsn i1n 0 1meg
 
 * ONE UNIT OF EACH KIND
 Xpunit pus pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -27,34 +33,34 @@ Vnunit vdd nud 0
 
 .control
 set num_threads=1
-save i(vpunit) i(vnunit) i(vpload) i(vnload)
+save i(vpunit) i(vnunit) i(vload)
 tran 10n 16u 0 10n
 let ramp_end = 10u
 let last = length(time) - 1
 let punit = i(vpunit)
 let nunit = i(vnunit)
-let pload = i(vpload)
-let nload = i(vnload)
+let blocks = i(vload)
 
 * A bias that never started leaves no final value to settle to, so it prints no figure.
-if abs(punit[last] - 1u) gt 0.2u or abs(nunit[last] - 1u) gt 0.2u
-  echo "bias did not start: pb unit $&punit[last] A, nb unit $&nunit[last] A"
+let pb_unit = punit[last] * 1e6
+let nb_unit = nunit[last] * 1e6
+if abs(pb_unit - 1) gt 0.2 or abs(nb_unit - 1) gt 0.2
+  echo "bias did not start: pb unit $&pb_unit uA, nb unit $&nb_unit uA"
   quit 1
 end
 
 let outside = abs(punit / punit[last] - 1) gt 0.02
 let outside = outside + (abs(nunit / nunit[last] - 1) gt 0.02)
-let outside = outside + (abs(pload / pload[last] - 1) gt 0.02)
-let outside = outside + (abs(nload / nload[last] - 1) gt 0.02)
+let outside = outside + (abs(blocks / blocks[last] - 1) gt 0.02)
 let late = vecmax((outside gt 0) * time)
 let settle = (late - ramp_end) * 1e6
 if settle lt 0
   let settle = 0
 end
+let blocks_ua = blocks[last] * 1e6
 echo "settle_us = $&settle"
-let pb_unit = punit[last] * 1e6
-let nb_unit = nunit[last] * 1e6
 echo "pb_unit_ua = $&pb_unit"
 echo "nb_unit_ua = $&nb_unit"
+echo "blocks_ua = $&blocks_ua"
 .endc
 .end

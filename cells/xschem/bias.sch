@@ -49,7 +49,7 @@ C {devices/lab_pin.sym} 740 -930 0 1 {name=l5 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 700 -900 0 0 {name=l6 sig_type=std_logic lab=nc}
 C {devices/lab_pin.sym} 740 -870 0 1 {name=l7 sig_type=std_logic lab=nrs}
 C {devices/lab_pin.sym} 740 -900 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {1/1 cascode at 1 uA per finger, as in the users} 765 -860 0 0 0.2 0.2 {}
+T {1/1 cascode at 1 uA a finger, the density users copy} 765 -860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1140 -900 0 0 {name=MPASS
 W=2
 L=0.15
@@ -68,7 +68,7 @@ C {devices/lab_pin.sym} 1160 -930 0 1 {name=l9 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 1120 -900 0 0 {name=l10 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1160 -870 0 1 {name=l11 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 1160 -900 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {always on: ties the gate line to the reference drain} 1185 -860 0 0 0.2 0.2 {}
+T {always on, carries no current: nb follows the reference drain} 1185 -860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 -900 0 0 {name=MSTART
 W=0.42
 L=1
@@ -87,7 +87,7 @@ C {devices/lab_pin.sym} 1580 -930 0 1 {name=l13 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1540 -900 0 0 {name=l14 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 1580 -870 0 1 {name=l15 sig_type=std_logic lab=nc}
 C {devices/lab_pin.sym} 1580 -900 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {lifts nc while iref floats high, off once nc settles} 1605 -860 0 0 0.2 0.2 {}
+T {minimum: lifts nc while iref floats high, off once nc is up} 1605 -860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1980 -900 0 0 {name=MPBN
 W=1
 L=4
@@ -106,7 +106,7 @@ C {devices/lab_pin.sym} 2000 -930 0 1 {name=l17 sig_type=std_logic lab=pbns}
 C {devices/lab_pin.sym} 1960 -900 0 0 {name=l18 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 2000 -870 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2000 -900 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {10 uA copy of the reference} 2025 -860 0 0 0.2 0.2 {}
+T {ten units: 10 uA copy into the pb diode} 2025 -860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 -900 0 0 {name=MPBNC
 W=1
 L=1
@@ -125,7 +125,7 @@ C {devices/lab_pin.sym} 2420 -930 0 1 {name=l21 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 2380 -900 0 0 {name=l22 sig_type=std_logic lab=nc}
 C {devices/lab_pin.sym} 2420 -870 0 1 {name=l23 sig_type=std_logic lab=pbns}
 C {devices/lab_pin.sym} 2420 -900 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {cascode of the copy} 2445 -860 0 0 0.2 0.2 {}
+T {1/1 cascode of the copy} 2445 -860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -640 0 0 {name=MPBC
 W=1
 L=1
@@ -144,7 +144,7 @@ C {devices/lab_pin.sym} 320 -670 0 1 {name=l25 sig_type=std_logic lab=pbs}
 C {devices/lab_pin.sym} 280 -640 0 0 {name=l26 sig_type=std_logic lab=pc}
 C {devices/lab_pin.sym} 320 -610 0 1 {name=l27 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 320 -640 0 1 {name=l28 sig_type=std_logic lab=vdd}
-T {1/1 cascode at 1 uA per finger} 345 -600 0 0 0.2 0.2 {}
+T {1/1 cascode at 1 uA a finger} 345 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -640 0 0 {name=MPB
 W=1
 L=4
@@ -182,7 +182,7 @@ C {devices/lab_pin.sym} 1160 -670 0 1 {name=l33 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1120 -640 0 0 {name=l34 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 1160 -610 0 1 {name=l35 sig_type=std_logic lab=ncps}
 C {devices/lab_pin.sym} 1160 -640 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {4 uA for the nc line} 1185 -600 0 0 0.2 0.2 {}
+T {four units: 4 uA for the nc line} 1185 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 -640 0 0 {name=MNCPC
 W=1
 L=1
@@ -201,7 +201,7 @@ C {devices/lab_pin.sym} 1580 -670 0 1 {name=l37 sig_type=std_logic lab=ncps}
 C {devices/lab_pin.sym} 1540 -640 0 0 {name=l38 sig_type=std_logic lab=pc}
 C {devices/lab_pin.sym} 1580 -610 0 1 {name=l39 sig_type=std_logic lab=nc}
 C {devices/lab_pin.sym} 1580 -640 0 1 {name=l40 sig_type=std_logic lab=vdd}
-T {cascode of the 4 uA copy} 1605 -600 0 0 0.2 0.2 {}
+T {1/1 cascode of the 4 uA copy} 1605 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1980 -640 0 0 {name=MNCT
 W=1
 L=1
@@ -220,7 +220,7 @@ C {devices/lab_pin.sym} 2000 -670 0 1 {name=l41 sig_type=std_logic lab=nc}
 C {devices/lab_pin.sym} 1960 -640 0 0 {name=l42 sig_type=std_logic lab=nc}
 C {devices/lab_pin.sym} 2000 -610 0 1 {name=l43 sig_type=std_logic lab=ncx}
 C {devices/lab_pin.sym} 2000 -640 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {same density as every NMOS cascode} 2025 -600 0 0 0.2 0.2 {}
+T {1/1 at 1 uA a finger, as every NMOS cascode} 2025 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 -640 0 0 {name=MNCB
 W=1
 L=6
@@ -239,7 +239,7 @@ C {devices/lab_pin.sym} 2420 -670 0 1 {name=l45 sig_type=std_logic lab=ncx}
 C {devices/lab_pin.sym} 2380 -640 0 0 {name=l46 sig_type=std_logic lab=nc}
 C {devices/lab_pin.sym} 2420 -610 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2420 -640 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {triode: drops the unit drain margin} 2445 -600 0 0 0.2 0.2 {}
+T {1/6 in triode: nb unit drains 110 mV above V_DSAT at ss_cold} 2445 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -380 0 0 {name=MPCN
 W=1
 L=4
@@ -258,7 +258,7 @@ C {devices/lab_pin.sym} 320 -410 0 1 {name=l49 sig_type=std_logic lab=pcns}
 C {devices/lab_pin.sym} 280 -380 0 0 {name=l50 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 320 -350 0 1 {name=l51 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 -380 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {4 uA for the pc line} 345 -340 0 0 0.2 0.2 {}
+T {four units: 4 uA for the pc line} 345 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 -380 0 0 {name=MPCNC
 W=1
 L=1
@@ -277,7 +277,7 @@ C {devices/lab_pin.sym} 740 -410 0 1 {name=l53 sig_type=std_logic lab=pc}
 C {devices/lab_pin.sym} 700 -380 0 0 {name=l54 sig_type=std_logic lab=nc}
 C {devices/lab_pin.sym} 740 -350 0 1 {name=l55 sig_type=std_logic lab=pcns}
 C {devices/lab_pin.sym} 740 -380 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {cascode of the 4 uA copy} 765 -340 0 0 0.2 0.2 {}
+T {1/1 cascode of the 4 uA copy} 765 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 -380 0 0 {name=MPCT
 W=1
 L=1
@@ -296,7 +296,7 @@ C {devices/lab_pin.sym} 1160 -410 0 1 {name=l57 sig_type=std_logic lab=pcx}
 C {devices/lab_pin.sym} 1120 -380 0 0 {name=l58 sig_type=std_logic lab=pc}
 C {devices/lab_pin.sym} 1160 -350 0 1 {name=l59 sig_type=std_logic lab=pc}
 C {devices/lab_pin.sym} 1160 -380 0 1 {name=l60 sig_type=std_logic lab=vdd}
-T {same density as every PMOS cascode} 1185 -340 0 0 0.2 0.2 {}
+T {1/1 at 1 uA a finger, as every PMOS cascode} 1185 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 -380 0 0 {name=MPCB
 W=1
 L=4
@@ -315,4 +315,4 @@ C {devices/lab_pin.sym} 1580 -410 0 1 {name=l61 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1540 -380 0 0 {name=l62 sig_type=std_logic lab=pc}
 C {devices/lab_pin.sym} 1580 -350 0 1 {name=l63 sig_type=std_logic lab=pcx}
 C {devices/lab_pin.sym} 1580 -380 0 1 {name=l64 sig_type=std_logic lab=vdd}
-T {triode: drops the unit drain margin} 1605 -340 0 0 0.2 0.2 {}
+T {1/4 in triode: pb unit drains 150 mV above V_DSAT at ss_cold} 1605 -340 0 0 0.2 0.2 {}

@@ -10,7 +10,7 @@ Each note is a failure met while designing a block, with its cause and fix. Figu
 - **Low CMFB loop gain.** A CMFB mirror with L = 1 um gave about 0.4 Mohm at `cmo` and a loop gain of 1.1. With L = 4 um the gain is 12 to 22 dB at 100 Hz over the corners.
 - **Cascode-line mirror out of saturation.** The `vcn` mirror PMOS had -9 mV of margin at ss_hot with the highest code. A wider mirror with a lower V_DSAT fixed it.
 - **No model above L = 20 um.** An nfet_01v8 of L = 24 um gave `could not find a valid modelname`, so the longest NMOS is 20 um.
-- **C1 smaller than planned.** INT1's integrating-node devices (80/20) add about 27 pF of gate capacitance per side, so the floating MIM is about 7 pF (4 x 1.74 pF) instead of the planned 21 pF, to keep gm1 T/C1 at 1/4. The trim calibrates the total.
+- **C1 smaller than planned.** INT1's integrating-node devices (80/20 in the first cut, 104/20 now) add most of the capacitance per side, so the floating MIM is 4 x 1.44 pF instead of the planned 21 pF, to keep gm1 T/C1 at 1/4. The trim calibrates the total.
 
 ## trim and trim2
 
