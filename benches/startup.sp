@@ -34,7 +34,7 @@ Vnunit vdd nud 0
 .control
 set num_threads=1
 save i(vpunit) i(vnunit) i(vload)
-tran 10n 16u 0 10n
+tran 10n 60u 0 20n
 let ramp_end = 10u
 let last = length(time) - 1
 let punit = i(vpunit)

@@ -22,3 +22,16 @@ Each note is a failure met while designing a block, with its cause and fix. Figu
 - **Trim span short.** The node devices' gm grew as I^0.48 because mobility falls at high V_ov, so gm/C covered only 2.3 of the 2.385 that the range of 0.65 to 1.55 needs. The nodes now run at I less a fixed offset (about 3 uA in INT1, taken off the replica and both output branches by cascoded sinks), with the CMFB acting through NMOS sinks, and the span is 2.6 to 2.87 at every corner.
 - **Output imbalance from the offset.** With the offset the nodes ran at about 0.97 I, so each output leaked up to 2 uA of common-mode current into the next stage. A replica 1.5% (INT1) and 3% (INT2) smaller balances them within 0.3 uA over codes 16 to 239.
 - **CMFB sink noise.** A 12/20 sink at 5 uA added 0.5 nA of INT1's input noise. A 5/20 sink at a higher V_ov cuts its gm.
+
+## bias, dac, dac2 and comp
+
+- **Dump net named `gnd`.** ngspice takes `gnd` as ground, so the DAC dump switches never conducted and the charge ratio read 1.25. The net is now `gdump`.
+- **Scaled DAC units.** Devices of another W or L than the W = 1, L = 4 unit gave current ratios 5 to 20% off nominal because of model binning, and the error moved with the corner. The sources are whole units plus a series stack for the fraction (21 + 1/3 units for DAC1, 8 + 2/3 for DAC2).
+- **No lvt model below L = 0.35 um.** The DAC switches use L = 0.35 um.
+- **RZ imbalance read -0.12% at ss_hot.** The switch nodes share a state-dependent charge with the output, so the bench now pairs each up pulse with a dn pulse over the same range of states.
+- **NMOS switches off at mid-rail.** Near 0.8 V an NMOS-only switch is about 300 kohm at ss_cold, so the comparator's clamp, store and reference switches are low-Vt.
+- **Calibration nodes ran to the rails.** They floated through the whole latch window. They now float only from `integ` until about 1.5 ns after `latch` rises.
+- **Reference step at the window start.** Moving the reference with the window left 20 mV at the start of integration. The reference now moves only around `store`, and 4 uA on `caln` balances the two stored currents.
+- **Idle calibration pair upset conversion.** The idle `calp`, `caln` pair coupled into the latch nodes and gave a wrong decision, so both are pulled to vdd while `cal` is low.
+- **Late reference at ss_hot.** The `calp` side of the memory had not settled, so the reference now reaches `calp` as soon as `store` rises.
+- **nc waited for pb.** The NMOS cascode line followed the heavily loaded pb line at start-up, so it is fed from a lightly loaded local copy.
