@@ -46,9 +46,9 @@ C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
 T {104/20 at I - 5 uA gives gm1 0.27 mS at tt, area set by flicker} 25 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 0 0 0 {name=MCA1
-W=20
+W=80
 L=0.5
-nf=2
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -63,7 +63,7 @@ C {devices/lab_pin.sym} 440 -30 0 1 {name=l5 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 400 0 0 0 {name=l6 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 440 30 0 1 {name=l7 sig_type=std_logic lab=da1}
 C {devices/lab_pin.sym} 440 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {lvt 20/0.5 on vcn holds the node device drain about 0.3 V up} 445 45 0 0 0.2 0.2 {}
+T {lvt 80/0.5 on vcn, wide for a fast source node, so the state does not sag after a DAC pulse} 445 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 0 0 0 {name=MNA2
 W=104
 L=20
@@ -84,9 +84,9 @@ C {devices/lab_pin.sym} 860 30 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 860 0 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {104/20 at I - 5 uA gives gm1 0.27 mS at tt, area set by flicker} 865 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 0 0 0 {name=MCA2
-W=20
+W=80
 L=0.5
-nf=2
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -101,7 +101,7 @@ C {devices/lab_pin.sym} 1280 -30 0 1 {name=l13 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 1240 0 0 0 {name=l14 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 1280 30 0 1 {name=l15 sig_type=std_logic lab=da2}
 C {devices/lab_pin.sym} 1280 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {lvt 20/0.5 on vcn holds the node device drain about 0.3 V up} 1285 45 0 0 0.2 0.2 {}
+T {lvt 80/0.5 on vcn, wide for a fast source node, so the state does not sag after a DAC pulse} 1285 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 0 0 0 {name=MNB1
 W=104
 L=20
@@ -122,9 +122,9 @@ C {devices/lab_pin.sym} 1700 30 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1700 0 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {104/20 at I - 5 uA gives gm1 0.27 mS at tt, area set by flicker} 1705 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 0 0 0 {name=MCB1
-W=20
+W=80
 L=0.5
-nf=2
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -139,7 +139,7 @@ C {devices/lab_pin.sym} 2120 -30 0 1 {name=l21 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 2080 0 0 0 {name=l22 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 2120 30 0 1 {name=l23 sig_type=std_logic lab=db1}
 C {devices/lab_pin.sym} 2120 0 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {lvt 20/0.5 on vcn holds the node device drain about 0.3 V up} 2125 45 0 0 0.2 0.2 {}
+T {lvt 80/0.5 on vcn, wide for a fast source node, so the state does not sag after a DAC pulse} 2125 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=MNB2
 W=104
 L=20
@@ -160,9 +160,9 @@ C {devices/lab_pin.sym} 20 290 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 260 0 1 {name=l28 sig_type=std_logic lab=vss}
 T {104/20 at I - 5 uA gives gm1 0.27 mS at tt, area set by flicker} 25 305 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 260 0 0 {name=MCB2
-W=20
+W=80
 L=0.5
-nf=2
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -177,7 +177,7 @@ C {devices/lab_pin.sym} 440 230 0 1 {name=l29 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 400 260 0 0 {name=l30 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 440 290 0 1 {name=l31 sig_type=std_logic lab=db2}
 C {devices/lab_pin.sym} 440 260 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {lvt 20/0.5 on vcn holds the node device drain about 0.3 V up} 445 305 0 0 0.2 0.2 {}
+T {lvt 80/0.5 on vcn, wide for a fast source node, so the state does not sag after a DAC pulse} 445 305 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 260 0 0 {name=MNOP
 W=52
 L=10
@@ -198,9 +198,9 @@ C {devices/lab_pin.sym} 860 290 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 860 260 0 1 {name=l36 sig_type=std_logic lab=vss}
 T {same W/L as a node device, carries I - 5 uA at node V_GS} 865 305 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 260 0 0 {name=MCOP
-W=20
+W=80
 L=0.5
-nf=2
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -215,7 +215,7 @@ C {devices/lab_pin.sym} 1280 230 0 1 {name=l37 sig_type=std_logic lab=oa}
 C {devices/lab_pin.sym} 1240 260 0 0 {name=l38 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 1280 290 0 1 {name=l39 sig_type=std_logic lab=dop}
 C {devices/lab_pin.sym} 1280 260 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {lvt 20/0.5 on vcn holds the node device drain about 0.3 V up} 1285 305 0 0 0.2 0.2 {}
+T {lvt 80/0.5 on vcn, wide for a fast source node, so the state does not sag after a DAC pulse} 1285 305 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 260 0 0 {name=MNON
 W=52
 L=10
@@ -236,9 +236,9 @@ C {devices/lab_pin.sym} 1700 290 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1700 260 0 1 {name=l44 sig_type=std_logic lab=vss}
 T {same W/L as a node device, carries I - 5 uA at node V_GS} 1705 305 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 260 0 0 {name=MCON
-W=20
+W=80
 L=0.5
-nf=2
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -253,7 +253,7 @@ C {devices/lab_pin.sym} 2120 230 0 1 {name=l45 sig_type=std_logic lab=ob}
 C {devices/lab_pin.sym} 2080 260 0 0 {name=l46 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 2120 290 0 1 {name=l47 sig_type=std_logic lab=don}
 C {devices/lab_pin.sym} 2120 260 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {lvt 20/0.5 on vcn holds the node device drain about 0.3 V up} 2125 305 0 0 0.2 0.2 {}
+T {lvt 80/0.5 on vcn, wide for a fast source node, so the state does not sag after a DAC pulse} 2125 305 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=MNR
 W=51.3
 L=20
@@ -274,9 +274,9 @@ C {devices/lab_pin.sym} 20 550 0 1 {name=l51 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 520 0 1 {name=l52 sig_type=std_logic lab=vss}
 T {half a node device less 1.5%, so the nodes run at I less the offset} 25 565 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 520 0 0 {name=MCR
-W=10
+W=40
 L=0.5
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

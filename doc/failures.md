@@ -35,3 +35,4 @@ Each note is a failure met while designing a block, with its cause and fix. Figu
 - **Idle calibration pair upset conversion.** The idle `calp`, `caln` pair coupled into the latch nodes and gave a wrong decision, so both are pulled to vdd while `cal` is low.
 - **Late reference at ss_hot.** The `calp` side of the memory had not settled, so the reference now reaches `calp` as soon as `store` rises.
 - **nc waited for pb.** The NMOS cascode line followed the heavily loaded pb line at start-up, so it is fed from a lightly loaded local copy.
+- **Per-pulse sag read as leak.** INT1's state dropped about 0.09 mV after every DAC pulse whatever its size, and the DAC pulse bench read this as 0.36 to 0.56% of leak per count 0. The 20/0.5 cascodes left a slow source node under each node device, so the node devices' gate current had a real part and the node pair acted as C with about 11 ohm in series. Cascodes of 80/0.5 (replica 40/0.5) cut the figure to 0.06 to 0.13%.
