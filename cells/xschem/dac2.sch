@@ -74,10 +74,10 @@ C {devices/lab_pin.sym} 1160 -870 0 1 {name=l11 sig_type=std_logic lab=ps}
 C {devices/lab_pin.sym} 1160 -900 0 1 {name=l12 sig_type=std_logic lab=vdd}
 T {two units in parallel, then one in series: 2/3 uA} 1185 -860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 -900 0 0 {name=MPC
-W=1
-L=1
+W=3.033
+L=0.35
 nf=1
-mult=8
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -91,7 +91,7 @@ C {devices/lab_pin.sym} 1580 -930 0 1 {name=l13 sig_type=std_logic lab=ps}
 C {devices/lab_pin.sym} 1540 -900 0 0 {name=l14 sig_type=std_logic lab=pc}
 C {devices/lab_pin.sym} 1580 -870 0 1 {name=l15 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 1580 -900 0 1 {name=l16 sig_type=std_logic lab=vdd}
-T {1/1 cascode at the bias cell's density} 1605 -860 0 0 0.2 0.2 {}
+T {0.35 um cascode at the trim cascodes' 1 uA per W/L} 1605 -860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1980 -900 0 0 {name=MNS
 W=1
 L=4

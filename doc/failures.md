@@ -36,3 +36,10 @@ Each note is a failure met while designing a block, with its cause and fix. Figu
 - **Late reference at ss_hot.** The `calp` side of the memory had not settled, so the reference now reaches `calp` as soon as `store` rises.
 - **nc waited for pb.** The NMOS cascode line followed the heavily loaded pb line at start-up, so it is fed from a lightly loaded local copy.
 - **Per-pulse sag read as leak.** INT1's state dropped about 0.09 mV after every DAC pulse whatever its size, and the DAC pulse bench read this as 0.36 to 0.56% of leak per count 0. The 20/0.5 cascodes left a slow source node under each node device, so the node devices' gate current had a real part and the node pair acted as C with about 11 ohm in series. Cascodes of 80/0.5 (replica 40/0.5) cut the figure to 0.06 to 0.13%.
+- **Boost diodes on their own node.** The start-up boost diodes of `bias` were first drawn on a node of their own instead of on `pb` and `pc`, so they did nothing. They now join the lines through switches.
+- **Crossover current on the timer ramp.** Minimum-size inverters on the slow start-up timer ramp drew 21 uA of crossover current, which the start-up bench counted as DAC current. They are now pairs of 0.42/16 devices in series.
+- **Weak precharge switch.** An NMOS precharge switch driven directly by the timer ramp left DAC1's filtered line 15 mV above `pb`. The DAC now drives it from a full-swing power-on signal.
+- **Boost release kicked the NMOS lines.** Switching the boost off at once kicked `nc` and `nb` by about 0.13 V at tt, so the boost switches now follow the timer ramp down.
+- **Timers tripped together.** Identical timers in `bias` and `dac` released together, and the DAC froze a disturbed line (DAC1 at 9 to 28 uA instead of 21.3 uA). The DAC's timer now has eight units in series and trips later.
+- **NaN operating point.** A 0.42/20 nfet_01v8 gave a NaN operating point at ss_hot, so the inverters use L = 16 um. A 40/40 MOS capacitor has no model bin either, since L stops at 20 um.
+- **Stacked units run short.** Stacks of three W = 1, L = 4 units carry 0.88 to 0.95 of a third of a unit, varying with the corner, which put DAC1's gain at 0.923. Stacks are used only where a matched stack sets their gate, and the PMOS sources are whole units.
