@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding of the plan's design review is a row below, with the bench or row that covers it. Where that bench is not built yet the row says so, and the part stands in ``signoff/pending``.
+Each finding of the plan's design review is a row below, with the bench or row that covers it. Where that bench is not built yet, or its row is missed, the row says so, and the part stands in ``signoff/pending``. The figures are from schematic simulations of ``signoff run signoff/ctdsm.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -15,7 +15,7 @@ Each finding of the plan's design review is a row below, with the bench or row t
      - Noise closed at tt only misses 72 dB at ss_hot.
      - serious
      - Noise budget closed at ss_hot.
-     - ``noise`` bench (``noise_snr``) at every corner
+     - ``noise`` bench (``noise_snr``) at every corner, built; 70.7 dB at ff_hot, pending
    * - 2
      - CI time of the whole-circuit runs.
      - serious
@@ -40,7 +40,7 @@ Each finding of the plan's design review is a row below, with the bench or row t
      - A high-impedance summing node trips at twice the reference.
      - serious
      - Reset current stored, flat difference integrated.
-     - ``compcal`` bench (``comp_cal_high``, ``comp_cal_low``) at every corner
+     - ``compcal`` bench (``comp_cal_high``, ``comp_cal_low``) at every corner, built; the low decision misses at ss_cold and ss_hot, pending
    * - 7
      - The next trial code settles during the measurement.
      - serious
@@ -50,7 +50,7 @@ Each finding of the plan's design review is a row below, with the bench or row t
      - Standard-Vt PMOS has no operating point at 1.62 V.
      - serious
      - pfet_01v8_lvt for PMOS sources, cascodes, DAC and CMFB.
-     - ``headroom`` bench (``int1_headroom``) at ss_cold and ss_hot
+     - ``headroom`` bench (``int1_headroom``) at ss_cold and ss_hot, built; -3.9 mV at ss_hot in the trim's replica branch, pending
    * - 9
      - Power table and noise model disagreed.
      - moderate
@@ -105,12 +105,12 @@ Each finding of the plan's design review is a row below, with the bench or row t
      - Balanced DAC switches short the integrating nodes in count 0.
      - serious
      - In count 0 both output switches are off and each DAC current is dumped at the integrator common mode.
-     - ``dacpulse`` bench (``dac_leak``), and ``dc_error`` (not built)
+     - ``dacpulse`` bench (``dac_leak``, met at every corner), and ``dc_error`` (not built)
    * - 20
      - A trimmed gate line cannot settle in 29 ns with low-offset sources.
      - serious
      - Source gate lines held fixed, trim by binary units switched at their cascodes.
-     - ``gmcrange`` bench (``trim_step_down``, ``trim_step_up``), and the cal rows (not built)
+     - ``gmcrange`` bench (``trim_step_down``, ``trim_step_up``, met at every corner), and the cal rows (not built)
    * - 21
      - The comparator's strobe, the logic's capture and the next code all fell on one edge.
      - serious
@@ -120,7 +120,7 @@ Each finding of the plan's design review is a row below, with the bench or row t
      - Trim units switched off at their cascodes kick the shared gate line, and so does a switched reference branch.
      - serious
      - Every unit and the reference are steered between load and a dump at the load's voltage during the search, and the unused units are turned off once at the hand-over.
-     - ``gmcrange`` code steps 128 to 64 and 83 to 128, ``compcal``, and ``dc_swing`` over the first conversion cycles (not built)
+     - ``gmcrange`` code steps 128 to 64 and 83 to 128 (met), the planted fault ``trim_dump_switch_polarity`` (caught by ``trim_step_up``), ``compcal``, and ``dc_swing`` over the first conversion cycles (not built)
    * - 23
      - The rounding comparison had no half step, and rounding up from 255 wrapped to 0.
      - moderate

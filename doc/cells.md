@@ -108,3 +108,11 @@ In conversion q is high when the current into `inp` exceeds the current into `in
 | `iref` | in | 10 uA from the bench, sunk into the cell |
 | `pb`, `pc` | out | PMOS source gate line and cascode gate line |
 | `nb`, `nc` | out | NMOS source gate line and cascode gate line |
+
+## Notes for the levels above
+
+- `comp` expects `refen` high through the whole search. It steers the reference itself, to `calp` around `store` and to `caln` otherwise, which gives the subtraction of 2 i_ref. If `refen` toggles in every window, only one i_ref is subtracted.
+- The first two trials after `cal` rises only settle the comparator's current memories, so the two settle cycles must come before the search.
+- `comp` holds `inp`, `inn` near 0.95 V and `calp`, `caln`, `ref` near 0.78 V. Its conversion input takes 8 uA per side, and its calibration biases are off while `cal` is low. Its `nb` pin is not used yet.
+- DAC1 runs on filtered local copies of `pb` and of an NMOS line, precharged until a timer inside `dac` trips, about 8 to 13 us after `nb` comes up. With the 2 us `rst_n` hold the calibration therefore starts while the lines are still precharged. The step at the trip is tens of microvolts. A much slower supply ramp could trip the timer before the lines settle.
+- The precharge switches and the NMOS pseudo-resistor in `dac` have their bodies on `pb` or on the local line, so the layout needs isolated p-wells (deep n-well) for them.
