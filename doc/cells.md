@@ -111,6 +111,8 @@ In conversion q is high when the current into `inp` exceeds the current into `in
 
 ## Notes for the levels above
 
+The voltages and times below were read from schematic simulations of the block benches (`compcal`, `startup`) at tt.
+
 - `comp` expects `refen` high through the whole search. It steers the reference itself, to `calp` around `store` and to `caln` otherwise, which gives the subtraction of 2 i_ref. If `refen` toggles in every window, only one i_ref is subtracted.
 - The first two trials after `cal` rises only settle the comparator's current memories, so the two settle cycles must come before the search.
 - `comp` holds `inp`, `inn` near 0.95 V and `calp`, `caln`, `ref` near 0.78 V. Its conversion input takes 8 uA per side, and its calibration biases are off while `cal` is low. Its `nb` pin is not used yet.

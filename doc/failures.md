@@ -1,6 +1,6 @@
 # Design failure notes
 
-Each note is a failure met while designing a block, with its cause and fix. Figures are from schematic simulations at the corner named.
+Each note is a failure met while designing a block, with its cause and fix. Every figure is from a schematic simulation at the corner named: a `signoff sim` run of the bench named, or a short deck of the block alone while it was designed.
 
 ## int1 and int2
 
