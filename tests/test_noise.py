@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from scripts import noise_bench, trimsearch
+from benches import noise_bench
+from scripts import trimsearch
 from scripts.measure import MeasureError
 
 
