@@ -650,7 +650,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 1530 0 1 {name=l135 sig_type=std_logic lab=inp}
-C {devices/lab_pin.sym} -20 1560 0 0 {name=l136 sig_type=std_logic lab=rst}
+C {devices/lab_pin.sym} -20 1560 0 0 {name=l136 sig_type=std_logic lab=rstd}
 C {devices/lab_pin.sym} 20 1590 0 1 {name=l137 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 20 1560 0 1 {name=l138 sig_type=std_logic lab=vss}
 T {10/0.15 shorts C in a few ns} 25 1605 0 0 0.2 0.2 {}
@@ -726,7 +726,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1700 1530 0 1 {name=l151 sig_type=std_logic lab=calp}
-C {devices/lab_pin.sym} 1660 1560 0 0 {name=l152 sig_type=std_logic lab=cal}
+C {devices/lab_pin.sym} 1660 1560 0 0 {name=l152 sig_type=std_logic lab=cald}
 C {devices/lab_pin.sym} 1700 1590 0 1 {name=l153 sig_type=std_logic lab=oa}
 C {devices/lab_pin.sym} 1700 1560 0 1 {name=l154 sig_type=std_logic lab=vss}
 T {steers a few uA, size sets only leakage} 1705 1605 0 0 0.2 0.2 {}
@@ -764,7 +764,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 1790 0 1 {name=l159 sig_type=std_logic lab=cm}
-C {devices/lab_pin.sym} -20 1820 0 0 {name=l160 sig_type=std_logic lab=park}
+C {devices/lab_pin.sym} -20 1820 0 0 {name=l160 sig_type=std_logic lab=parkd}
 C {devices/lab_pin.sym} 20 1850 0 1 {name=l161 sig_type=std_logic lab=oa}
 C {devices/lab_pin.sym} 20 1820 0 1 {name=l162 sig_type=std_logic lab=vss}
 T {steers a few uA, size sets only leakage} 25 1865 0 0 0.2 0.2 {}
@@ -840,7 +840,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1700 1790 0 1 {name=l175 sig_type=std_logic lab=caln}
-C {devices/lab_pin.sym} 1660 1820 0 0 {name=l176 sig_type=std_logic lab=cal}
+C {devices/lab_pin.sym} 1660 1820 0 0 {name=l176 sig_type=std_logic lab=cald}
 C {devices/lab_pin.sym} 1700 1850 0 1 {name=l177 sig_type=std_logic lab=ob}
 C {devices/lab_pin.sym} 1700 1820 0 1 {name=l178 sig_type=std_logic lab=vss}
 T {steers a few uA, size sets only leakage} 1705 1865 0 0 0.2 0.2 {}
@@ -878,7 +878,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 2050 0 1 {name=l183 sig_type=std_logic lab=cm}
-C {devices/lab_pin.sym} -20 2080 0 0 {name=l184 sig_type=std_logic lab=park}
+C {devices/lab_pin.sym} -20 2080 0 0 {name=l184 sig_type=std_logic lab=parkd}
 C {devices/lab_pin.sym} 20 2110 0 1 {name=l185 sig_type=std_logic lab=ob}
 C {devices/lab_pin.sym} 20 2080 0 1 {name=l186 sig_type=std_logic lab=vss}
 T {steers a few uA, size sets only leakage} 25 2125 0 0 0.2 0.2 {}
@@ -1030,7 +1030,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 860 2310 0 1 {name=l215 sig_type=std_logic lab=selo}
-C {devices/lab_pin.sym} 820 2340 0 0 {name=l216 sig_type=std_logic lab=cal}
+C {devices/lab_pin.sym} 820 2340 0 0 {name=l216 sig_type=std_logic lab=cald}
 C {devices/lab_pin.sym} 860 2370 0 1 {name=l217 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 860 2340 0 1 {name=l218 sig_type=std_logic lab=vss}
 T {nor of cal and park} 865 2385 0 0 0.2 0.2 {}
@@ -1049,7 +1049,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1280 2310 0 1 {name=l219 sig_type=std_logic lab=selo}
-C {devices/lab_pin.sym} 1240 2340 0 0 {name=l220 sig_type=std_logic lab=park}
+C {devices/lab_pin.sym} 1240 2340 0 0 {name=l220 sig_type=std_logic lab=parkd}
 C {devices/lab_pin.sym} 1280 2370 0 1 {name=l221 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1280 2340 0 1 {name=l222 sig_type=std_logic lab=vss}
 T {nor of cal and park} 1285 2385 0 0 0.2 0.2 {}
@@ -1068,7 +1068,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1700 2370 0 1 {name=l223 sig_type=std_logic lab=norm}
-C {devices/lab_pin.sym} 1660 2340 0 0 {name=l224 sig_type=std_logic lab=cal}
+C {devices/lab_pin.sym} 1660 2340 0 0 {name=l224 sig_type=std_logic lab=cald}
 C {devices/lab_pin.sym} 1700 2310 0 1 {name=l225 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1700 2340 0 1 {name=l226 sig_type=std_logic lab=vdd}
 T {series pair of the nor} 1705 2385 0 0 0.2 0.2 {}
@@ -1087,7 +1087,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2120 2370 0 1 {name=l227 sig_type=std_logic lab=selo}
-C {devices/lab_pin.sym} 2080 2340 0 0 {name=l228 sig_type=std_logic lab=park}
+C {devices/lab_pin.sym} 2080 2340 0 0 {name=l228 sig_type=std_logic lab=parkd}
 C {devices/lab_pin.sym} 2120 2310 0 1 {name=l229 sig_type=std_logic lab=norm}
 C {devices/lab_pin.sym} 2120 2340 0 1 {name=l230 sig_type=std_logic lab=vdd}
 T {series pair of the nor} 2125 2385 0 0 0.2 0.2 {}
@@ -1129,3 +1129,117 @@ C {devices/lab_pin.sym} 400 2600 0 0 {name=l236 sig_type=std_logic lab=selo}
 C {devices/lab_pin.sym} 440 2570 0 1 {name=l237 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 440 2600 0 1 {name=l238 sig_type=std_logic lab=vdd}
 T {minimum inverter} 445 2645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 3000 0 0 {name=MBRSTN
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 2970 0 1 {name=l239 sig_type=std_logic lab=rstd}
+C {devices/lab_pin.sym} 1420 3030 0 1 {name=l240 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1380 3000 0 0 {name=l241 sig_type=std_logic lab=rstb}
+C {devices/lab_pin.sym} 1420 3000 0 1 {name=l242 sig_type=std_logic lab=vss}
+T {rst pin drives only its input inverter, this second one drives the switches} 1510 3015 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 3200 0 0 {name=MBRSTP
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 3170 0 1 {name=l243 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1420 3230 0 1 {name=l244 sig_type=std_logic lab=rstd}
+C {devices/lab_pin.sym} 1380 3200 0 0 {name=l245 sig_type=std_logic lab=rstb}
+C {devices/lab_pin.sym} 1420 3200 0 1 {name=l246 sig_type=std_logic lab=vdd}
+T {minimum inverter} 1510 3215 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 3000 0 0 {name=MBCALN
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 2970 0 1 {name=l247 sig_type=std_logic lab=cald}
+C {devices/lab_pin.sym} 2120 3030 0 1 {name=l248 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2080 3000 0 0 {name=l249 sig_type=std_logic lab=calb}
+C {devices/lab_pin.sym} 2120 3000 0 1 {name=l250 sig_type=std_logic lab=vss}
+T {cal pin drives only its input inverter, this second one drives the switches} 2210 3015 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 3200 0 0 {name=MBCALP
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 3170 0 1 {name=l251 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2120 3230 0 1 {name=l252 sig_type=std_logic lab=cald}
+C {devices/lab_pin.sym} 2080 3200 0 0 {name=l253 sig_type=std_logic lab=calb}
+C {devices/lab_pin.sym} 2120 3200 0 1 {name=l254 sig_type=std_logic lab=vdd}
+T {minimum inverter} 2210 3215 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 3000 0 0 {name=MBPARKN
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2820 2970 0 1 {name=l255 sig_type=std_logic lab=parkd}
+C {devices/lab_pin.sym} 2820 3030 0 1 {name=l256 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2780 3000 0 0 {name=l257 sig_type=std_logic lab=parkb}
+C {devices/lab_pin.sym} 2820 3000 0 1 {name=l258 sig_type=std_logic lab=vss}
+T {park pin drives only its input inverter, this second one drives the switches} 2910 3015 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 3200 0 0 {name=MBPARKP
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2820 3170 0 1 {name=l259 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2820 3230 0 1 {name=l260 sig_type=std_logic lab=parkd}
+C {devices/lab_pin.sym} 2780 3200 0 0 {name=l261 sig_type=std_logic lab=parkb}
+C {devices/lab_pin.sym} 2820 3200 0 1 {name=l262 sig_type=std_logic lab=vdd}
+T {minimum inverter} 2910 3215 0 0 0.2 0.2 {}
