@@ -36,7 +36,8 @@ Vnunit vdd nud 0
 
 .control
 set num_threads=1
-save i(vpunit) i(vnunit) i(vload) i(vdac1) i(vdac1s)
+save i(vpunit) i(vnunit) i(vload) i(vdac1) i(vdac1s) v(pb)
+save v(xtrim1.pb7) v(xtrim1.pb6) v(xtrim1.pb5) v(xtrim1.pb4) v(xtrim1.pb3) v(xtrim1.pb2) v(xtrim1.pb1) v(xtrim1.pb0) v(xtrim1.pbh) v(xtrim2.pb7) v(xtrim2.pb6) v(xtrim2.pb5) v(xtrim2.pb4) v(xtrim2.pb3) v(xtrim2.pb2) v(xtrim2.pb1) v(xtrim2.pb0) v(xtrim2.pbh)
 tran 10n 60u 0 20n
 let ramp_end = 10u
 let last = length(time) - 1
@@ -60,6 +61,33 @@ let outside = outside + (abs(blocks / blocks[last] - 1) gt 0.02)
 let outside = outside + (abs(dac_source / dac_source[last] - 1) gt 0.02)
 let outside = outside + (abs(dac_sink / dac_sink[last] - 1) gt 0.02)
 let late = vecmax((outside gt 0) * time)
+
+* BIT LINES BEHIND THEIR TRANSMISSION GATES
+* Each trim bit line must follow pb within 1 mV, about 1% of a unit's current, for the line to count as settled.
+let apart = 0 * time
+let apart = apart + (abs(v(xtrim1.pb7) - v(pb)) gt 1e-3)
+let apart = apart + (abs(v(xtrim1.pb6) - v(pb)) gt 1e-3)
+let apart = apart + (abs(v(xtrim1.pb5) - v(pb)) gt 1e-3)
+let apart = apart + (abs(v(xtrim1.pb4) - v(pb)) gt 1e-3)
+let apart = apart + (abs(v(xtrim1.pb3) - v(pb)) gt 1e-3)
+let apart = apart + (abs(v(xtrim1.pb2) - v(pb)) gt 1e-3)
+let apart = apart + (abs(v(xtrim1.pb1) - v(pb)) gt 1e-3)
+let apart = apart + (abs(v(xtrim1.pb0) - v(pb)) gt 1e-3)
+let apart = apart + (abs(v(xtrim1.pbh) - v(pb)) gt 1e-3)
+let apart = apart + (abs(v(xtrim2.pb7) - v(pb)) gt 1e-3)
+let apart = apart + (abs(v(xtrim2.pb6) - v(pb)) gt 1e-3)
+let apart = apart + (abs(v(xtrim2.pb5) - v(pb)) gt 1e-3)
+let apart = apart + (abs(v(xtrim2.pb4) - v(pb)) gt 1e-3)
+let apart = apart + (abs(v(xtrim2.pb3) - v(pb)) gt 1e-3)
+let apart = apart + (abs(v(xtrim2.pb2) - v(pb)) gt 1e-3)
+let apart = apart + (abs(v(xtrim2.pb1) - v(pb)) gt 1e-3)
+let apart = apart + (abs(v(xtrim2.pb0) - v(pb)) gt 1e-3)
+let apart = apart + (abs(v(xtrim2.pbh) - v(pb)) gt 1e-3)
+let line_late = vecmax((apart gt 0) * time)
+let line_settle = (line_late - ramp_end) * 1e6
+if line_settle lt 0
+  let line_settle = 0
+end
 let settle = (late - ramp_end) * 1e6
 if settle lt 0
   let settle = 0
@@ -68,6 +96,7 @@ let blocks_ua = blocks[last] * 1e6
 let dac_source_ua = dac_source[last] * 1e6
 let dac_sink_ua = dac_sink[last] * 1e6
 echo "settle_us = $&settle"
+echo "bitline_settle_us = $&line_settle"
 echo "pb_unit_ua = $&pb_unit"
 echo "nb_unit_ua = $&nb_unit"
 echo "blocks_ua = $&blocks_ua"
