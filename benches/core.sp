@@ -1,6 +1,6 @@
 ctdsm core in conversion at +0.25 FS DC, fixed trim codes
 
-.include $ROOT/cells/spice/clkgen.spice
+.include $ROOT/build/xschem/clkgen.spice
 .include $ROOT/cells/spice/ctdsm.spice
 
 .param tclk=9.765625n

@@ -39,12 +39,12 @@ xcomp vdd vss qip qin calp caln ref pb nb latch cal store integ q qb comp $ reso
 
 * CLOCK GENERATOR
 xclkgen vdd vss clk4x rst_n q cal pulse store_en integ_en latch d1up d1dn d2up d2dn store integ cnt0 cnt1 dec dout
-+ clkgen $ kit cells, flop and driver within 1.5 ns
++ clkgen $ transistor leaf, flop and driver within 1.5 ns
 
 * WIRE LOADS
 * Estimated at 0.1 fF per um of minimum-width metal, with the integrators side by side, each DAC beside its
 * integrator, and the comparator and clkgen beyond INT2.
-cwclk clk4x vss 40f $ 400 um to nine flops
+cwclk clk4x vss 40f $ 400 um to the clock generator and the logic
 cwd1up d1up vss 25f $ 250 um, clkgen to DAC1
 cwd1dn d1dn vss 25f $ 250 um, clkgen to DAC1
 cwd2up d2up vss 15f $ 150 um, clkgen to DAC2
