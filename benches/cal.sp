@@ -1,6 +1,5 @@
 ctdsm_top through the start-up gm/C calibration and 30 conversion cycles
 
-.include $ROOT/cells/spice/clkgen.spice
 .include $ROOT/cells/spice/ctdsm.spice
 .include $ROOT/cells/spice/ctdsm_top.spice
 
