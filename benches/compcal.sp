@@ -40,7 +40,8 @@ Xcalbuf cal_in 0 0 vdd vdd cal sky130_fd_sc_hd__buf_2
 Xrefenbuf refen_in 0 0 vdd vdd refen sky130_fd_sc_hd__buf_2
 
 * REFERENCE FROM DAC1, 6 UNITS, WITH ITS DUMP AT A QUARTER-SIZE REPLICA OF INT1'S COMMON MODE
-Xdac vdd 0 cm1 cm1 cm1 cm1 cm1 ref pb pc nb nc 0 0 0 refen vdd dac
+Xdac vdd 0 cm1 cm1 cm1 cm1 cm1 refd pb pc nb nc 0 0 0 refen vdd dac
+Vrefm refd ref 0
 Xr1 r1a pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=19
 Xr1c cm1 pc r1a vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=19
 Xm1 m1a cm1 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -48,9 +49,9 @@ Xm1c cm1 nc m1a 0 sky130_fd_pr__nfet_01v8 W=19 L=1 nf=1 ad=5.5 as=5.5 pd=39 ps=3
 
 * INT1 OUTPUT STAND-IN
 * Cascoded source and sink of 38 units per side. The signal is the difference d = i_calp - i_caln, split evenly:
-* 3.8 uA (10% of the branch current) while stored, then d + 2 i_ref after the pulse. The first two trials settle
-* the memories, as the settle cycles before the search do, and are not judged. The judged trials are 2 i_ref
-* times 1.01, 0.99, 1.2, 0.99, 0.8 and 1.01.
+* 3.8 uA (10% of the branch current) while stored, then d + 2 k i_ref after the pulse, with i_ref the reference
+* current measured in this run. The first two trials (k = 1) settle the memories, as the settle cycles before the
+* search do, and are not judged. The judged trials have k = 1.01, 0.99, 1.2, 0.99, 0.8 and 1.01.
 Xo1p o1pa pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=38
 Xo1pc calp pc o1pa vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=38
 Xk1p k1pa nb 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=38
@@ -59,18 +60,13 @@ Xo1n o1na pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=4 nf=1 ad=0.29 as=0.29 pd
 Xo1nc caln pc o1na vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=38
 Xk1n k1na nb 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=38
 Xk1nc caln nc k1na 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=38
-Icalp 0 calp pwl(0.000n 1.9000u 68.828n 1.9000u 98.125n 5.9000u 117.656n 5.9000u 118.156n 1.9000u 146.953n
-+ 1.9000u 176.250n 5.9000u 195.781n 5.9000u 196.281n 1.9000u 225.078n 1.9000u 254.375n 5.9400u 273.906n
-+ 5.9400u 274.406n 1.9000u 303.203n 1.9000u 332.500n 5.8600u 352.031n 5.8600u 352.531n 1.9000u 381.328n
-+ 1.9000u 410.625n 6.7000u 430.156n 6.7000u 430.656n 1.9000u 459.453n 1.9000u 488.750n 5.8600u 508.281n
-+ 5.8600u 508.781n 1.9000u 537.578n 1.9000u 566.875n 5.1000u 586.406n 5.1000u 586.906n 1.9000u 615.703n
-+ 1.9000u 645.000n 5.9400u 664.531n 5.9400u 665.031n 1.9000u)
-Icaln 0 caln pwl(0.000n -1.9000u 68.828n -1.9000u 98.125n -5.9000u 117.656n -5.9000u 118.156n -1.9000u
-+ 146.953n -1.9000u 176.250n -5.9000u 195.781n -5.9000u 196.281n -1.9000u 225.078n -1.9000u 254.375n -5.9400u
-+ 273.906n -5.9400u 274.406n -1.9000u 303.203n -1.9000u 332.500n -5.8600u 352.031n -5.8600u 352.531n -1.9000u
-+ 381.328n -1.9000u 410.625n -6.7000u 430.156n -6.7000u 430.656n -1.9000u 459.453n -1.9000u 488.750n -5.8600u
-+ 508.281n -5.8600u 508.781n -1.9000u 537.578n -1.9000u 566.875n -5.1000u 586.406n -5.1000u 586.906n -1.9000u
-+ 615.703n -1.9000u 645.000n -5.9400u 664.531n -5.9400u 665.031n -1.9000u)
+.param iref_run=4u
+Vtrial trial 0 pwl(0.000n 0 68.828n 0 98.125n 1 117.656n 1 118.156n 0 146.953n 0 176.250n 1 195.781n 1 196.281n 0
++ 225.078n 0 254.375n 1.01 273.906n 1.01 274.406n 0 303.203n 0 332.500n 0.99 352.031n 0.99 352.531n 0 381.328n 0
++ 410.625n 1.2 430.156n 1.2 430.656n 0 459.453n 0 488.750n 0.99 508.281n 0.99 508.781n 0 537.578n 0 566.875n 0.8
++ 586.406n 0.8 586.906n 0 615.703n 0 645.000n 1.01 664.531n 1.01 665.031n 0)
+Bcalp 0 calp i = 1.9e-6 + v(trial) * {iref_run}
+Bcaln 0 caln i = -(1.9e-6 + v(trial) * {iref_run})
 Ccalp calp 0 50f
 Ccaln caln 0 50f
 
@@ -96,7 +92,16 @@ Xqbload qb 0 0 vdd vdd qb_load sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-save v(q) v(qb) v(latch) v(vdd)
+save v(q) v(qb) v(latch) v(vdd) i(vrefm)
+
+* REFERENCE CURRENT
+* One calibration cycle of the second settle trial, with the reference steady, sets the trials of the run that follows.
+tran 10p 230n 0 50p
+meas tran ref_mean avg i(vrefm) from=146.953n to=225.078n
+let ref_ua = 1e6 * ref_mean
+echo "ref_ua = $&ref_ua"
+alterparam iref_run = $&ref_mean
+reset
 tran 10p 871n 0 50p
 meas tran supply find v(vdd) at=1n
 let half = supply / 2

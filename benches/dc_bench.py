@@ -5,7 +5,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from scripts import conversion, measure, trimsearch  # noqa: E402
+from scripts import calibration, conversion, measure, trimsearch  # noqa: E402
 from scripts.conversion import COUNT, PERIOD, QUIET  # noqa: E402
 from scripts.measure import MeasureError  # noqa: E402
 
@@ -16,11 +16,32 @@ SKIP = 2              # periods after the hand-over left out of the bitstream me
 CONVERSION = 256
 HANDOVER = 8          # periods after the hand-over checked for swing on their own
 INPUT_LEVEL = 0.8     # V, near INT1's integrating nodes
+MAX_STEP = 10e-9      # same edges and codes as 0.5 ns, and the reset hold costs little
 LEVELS = ("clkgen", "ctdsm", "ctdsm_top")
 STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
 BRANCHES = {"int1": ("vo1p", "vo1n", "vb1p", "vb1n"), "int2": ("vo2p", "vo2n", "vb2p", "vb2n")}
-SAVED = ["v(clk4x)", "v(rst_n)", "v(cal_done)", "v(dout)", "i(vsupply)"] + [
-    f"i(v.xtop.xcore.{name})" for names in BRANCHES.values() for name in names]
+INPUTS = {"int1": ("vd1p", "vd1n"), "int2": ("vo1p", "vo1n", "vd1ap", "vd1an", "vd2p", "vd2n")}
+NODES = {"int1": ("v(inp)", "v(inn)"), "int2": ("v(xtop.xcore.i2p)", "v(xtop.xcore.i2n)")}
+INSTANCES = {"int1": "xint1", "int2": "xint2"}
+OUTPUT_DEVICES = ("xmnop", "xmnon")   # gates on inn and inp, drains into the output branches
+PREFIX = {"int1": "t1", "int2": "t2"}
+CODE_BITS = [f"v(xtop.{prefix}{bit})" for prefix in PREFIX.values()
+             for bit in ("b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0", "h")]
+AMMETERS = sorted({name for names in list(BRANCHES.values()) + list(INPUTS.values()) for name in names})
+
+
+def core(name):
+    return f"i(v.xtop.xcore.{name})"
+
+
+def transconductance(integrator, device):
+    return f"@m.xtop.xcore.{INSTANCES[integrator]}.{device}.msky130_fd_pr__nfet_01v8[gm]"
+
+
+SAVED = (["v(clk4x)", "v(rst_n)", "v(cal_done)", "v(xtop.off)", "v(dout)", "i(vsupply)", "i(vsigp)", "i(vsign)"]
+         + [node for pair in NODES.values() for node in pair] + [core(name) for name in AMMETERS] + CODE_BITS
+         + [transconductance(integrator, device) for integrator in INSTANCES for device in OUTPUT_DEVICES])
 
 
 # DECK
@@ -38,7 +59,7 @@ def levels():
     return lines
 
 
-def deck(corner, stop):
+def deck(corner, stop, max_step=MAX_STEP):
     try:
         standard_cells = os.path.join(os.environ["PDK_ROOT"], STANDARD_CELLS)
     except KeyError:
@@ -84,20 +105,73 @@ def deck(corner, stop):
     commands = ["save " + " ".join(SAVED),
                 "set xtrtol=7",
                 "option klu",
-                f"tran 50p {stop:.9g} 0 0.5n",
+                f"tran 50p {stop:.9g} 0 {max_step:.9g}",
                 "wrdata dc_waves.txt " + " ".join(SAVED),
                 "rusage totaltime",
                 "inventory"]
     return lines + trimsearch.control(commands)
 
 
+def output_devices(netlist_path):
+    """Fail early when an integrator's output devices, whose gm the bench saves, are not in the netlist."""
+    try:
+        with open(netlist_path) as handle:
+            text = handle.read().lower()
+    except OSError as error:
+        raise MeasureError(f"cannot read {netlist_path}: {error.strerror}") from None
+    for integrator in INSTANCES:
+        body = text.split(f".subckt {integrator} ", 1)
+        if len(body) < 2:
+            raise MeasureError(f"{netlist_path} holds no subcircuit {integrator}")
+        body = body[1].split(".ends", 1)[0]
+        names = {line.split()[0] for line in body.splitlines() if line.strip()}
+        missing = [device for device in OUTPUT_DEVICES if device not in names]
+        if missing:
+            raise MeasureError(f"{integrator} has no device {', '.join(missing)}, whose gm the gm/C before "
+                               "calibration needs")
+
+
 # MEASUREMENTS
+
+def input_difference(waves, integrator):
+    names = INPUTS[integrator]
+    total = 0
+    for positive, negative in zip(names[::2], names[1::2]):
+        total = total + measure.column(waves, core(positive)) - measure.column(waves, core(negative))
+    return total
+
+
+def untrimmed_gmc(waves, vdd, release):
+    time = measure.column(waves, "time")
+    gmc = {}
+    for integrator, prefix in PREFIX.items():
+        change = calibration.first_code_change(waves, vdd, (f"{prefix}b7", f"{prefix}b6"), release)
+        pulse_input = input_difference(waves, integrator)
+        before, after = calibration.trial_window(time, pulse_input, release, change)
+        nodes = calibration.difference(waves, *NODES[integrator])
+        gm = sum(measure.column(waves, transconductance(integrator, device)) for device in OUTPUT_DEVICES)
+        gmc[integrator] = calibration.gmc_from_nodes(time, nodes, pulse_input, gm / len(OUTPUT_DEVICES),
+                                                     before, after)
+    return gmc
+
+
+def trimmed_gmc(waves, vdd, done):
+    time = measure.column(waves, "time")
+    instants = calibration.conversion_instants(time, measure.column(waves, "v(clk4x)"),
+                                               measure.column(waves, "v(dout)"), vdd, done)
+    source = measure.column(waves, "i(vsigp)") - measure.column(waves, "i(vsign)")
+    int1_output = calibration.difference(waves, core("vo1p"), core("vo1n"))
+    int2_output = calibration.difference(waves, core("vo2p"), core("vo2n"))
+    return {"int1": conversion.gmc_over_periods(time, int1_output, input_difference(waves, "int1") + source, instants),
+            "int2": conversion.gmc_over_periods(time, int2_output, input_difference(waves, "int2"), instants)}
+
 
 def figures(waves, vdd, log):
     time = measure.column(waves, "time")
     release = conversion.first_crossing(time, measure.column(waves, "v(rst_n)"), vdd / 2, True)
     done = conversion.first_crossing(time, measure.column(waves, "v(cal_done)"), vdd / 2, True, after=release)
 
+    # CONVERSION
     clock_edges = conversion.crossings(time, measure.column(waves, "v(clk4x)"), vdd / 2, True)
     dout = measure.column(waves, "v(dout)")
     dout_edges = conversion.transitions(time, dout, vdd / 2)
@@ -106,14 +180,25 @@ def figures(waves, vdd, log):
     bits = measure.sample_bits(time, dout, starts[:-1] + 2 * COUNT + QUIET, vdd)
     first, last = starts[0], starts[-1]
 
+    # SWING
     swings = {}
     for integrator, names in BRANCHES.items():
-        currents = [measure.column(waves, f"i(v.xtop.xcore.{name})") for name in names]
+        currents = [measure.column(waves, core(name)) for name in names]
         swings[f"{integrator}_conversion"] = conversion.swing_between(time, *currents, first, last)
         swings[f"{integrator}_handover"] = conversion.swing_between(time, *currents, done, done + HANDOVER * PERIOD)
     worst_name, worst_swing = measure.worst(swings)
 
-    return {
+    # CALIBRATION
+    codes = {integrator: calibration.final_code(waves, vdd, prefix) for integrator, prefix in PREFIX.items()}
+    before = untrimmed_gmc(waves, vdd, release)
+    after = trimmed_gmc(waves, vdd, done)
+    handover_start = conversion.first_crossing(time, measure.column(waves, "v(xtop.off)"), vdd / 2, True,
+                                               after=release)
+    handover = [calibration.handover_error_lsb(time, measure.column(waves, core(name)), codes[integrator],
+                                               handover_start, done)
+                for integrator, names in BRANCHES.items() for name in names[2:]]
+
+    results = {
         "dc_error": measure.dc_error(bits, INPUT_FS),
         "swing": worst_swing,
         # Transistors only: the power row also needs the logic's power from its synthesised
@@ -121,12 +206,20 @@ def figures(waves, vdd, log):
         "p_transistors_mw": conversion.delivered_power_mw(time, measure.column(waves, "i(vsupply)"), vdd, first, last),
         "cal_done_us": done * 1e6,
         "cal_cycles": conversion.cycle_count(release, done),
-        "dc_devices": conversion.transistor_count(log),
-    }, worst_name
+    }
+    for integrator in PREFIX:
+        gain = conversion.NOMINAL_GAIN[integrator]
+        results[f"{integrator}_gmc_err_pct"] = measure.gmc_error_pct(after[integrator], PERIOD, gain)
+        results[f"{integrator}_gmc_err0_pct"] = measure.gmc_error_pct(before[integrator], PERIOD, gain)
+        results[f"{integrator}_code"] = codes[integrator]
+    results["handover_lsb"] = max(handover)
+    results["dc_devices"] = conversion.transistor_count(log)
+    return results, worst_name
 
 
 def main():
     corner = trimsearch.Corner()
+    output_devices(corner.netlist)
     stop = RELEASE + (CAL_ALLOWED + SKIP + CONVERSION + 3) * PERIOD
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = trimsearch.run_deck(corner, "dc", deck(corner, stop))

@@ -8,6 +8,7 @@ from scripts.measure import MeasureError  # noqa: E402
 
 SETTLE_AT = 20e-9
 TWO_COUNTS = trimsearch.PERIOD / 2
+FIRST_TRIAL = 128     # code of each search's first judged trial
 
 
 # CODE STEPS
@@ -47,9 +48,11 @@ def main():
     corner = trimsearch.Corner()
     figures = {}
     for integrator in ("int1", "int2"):
-        code, ratio_span = trimsearch.search(corner, integrator)
-        figures[f"{integrator}_code"] = code
-        figures[f"{integrator}_span"] = ratio_span
+        found = trimsearch.search(corner, integrator, reported=(FIRST_TRIAL,))
+        figures[f"{integrator}_code"] = found["code"]
+        figures[f"{integrator}_span"] = found["span"]
+        # step method at the first trial's code, read beside the dc bench's figure from the nodes
+        figures[f"{integrator}_gmc_err{FIRST_TRIAL}_pct"] = 100 * (found["ratios"][FIRST_TRIAL] - 1)
     errors = step_errors(corner)
     figures["step_down_lsb"] = errors["down"]
     figures["step_up_lsb"] = errors["up"]

@@ -9,6 +9,7 @@ from scripts.measure import MeasureError  # noqa: E402
 
 FULL_SCALE = 16e-6
 BAND = (10.0, 100e3)
+SPECTRUM = "noise_spectrum.txt"
 INSTANCE = {"int1": "xint", "trim": "xtrim", "dac": "xdac", "bias": "xbias"}
 
 
@@ -30,6 +31,22 @@ def poly_resistors(netlist_path):
                     "sky130_fd_pr__res_" in field.lower() and "_po" in field.lower() for field in fields):
                 found.append(f"{INSTANCE[cell]}.{keyword}")
     return found
+
+
+# INPUT-REFERRED SPECTRUM
+# Full scale is counted per side: +0.25 FS is 4 uA into inp and 4 uA out of inn. Iin, one source from
+# inn to inp, drives exactly that, so its input-referred density compares with I_FS as it is.
+
+def spectrum_commands():
+    return [f"noise v(nout) iin dec 25 {BAND[0]} {BAND[1]}",
+            "setplot previous",
+            f"wrdata {SPECTRUM} inoise_spectrum"]
+
+
+def input_noise_power(directory):
+    """In-band power of the noise referred to iin, from the spectrum that spectrum_commands wrote."""
+    frequency, density = trimsearch.read_spectrum(os.path.join(directory, SPECTRUM), "inoise_spectrum")
+    return trimsearch.band_power(frequency, density, *BAND)
 
 
 def noise_deck(corner, code):
@@ -69,9 +86,7 @@ def noise_deck(corner, code):
         "op",
         "let offset = v(inp) - v(inn)",
         "echo node_offset_v = $&offset",
-        f"noise v(nout) iin dec 25 {BAND[0]} {BAND[1]}",
-        "setplot previous",
-        "wrdata noise_spectrum.txt inoise_spectrum",
+        *spectrum_commands(),
         # a second run with a summary interval keeps the contributions of every device, but only one frequency
         f"noise v(nout) iin dec 25 {BAND[0]} {BAND[1]} 1000",
         "print all",
@@ -81,18 +96,14 @@ def noise_deck(corner, code):
 
 def main():
     corner = trimsearch.Corner()
-    crossing, _ = trimsearch.search(corner, "int1")
+    crossing = trimsearch.search(corner, "int1")["code"]
     code = min(max(int(round(crossing)), 0), 255)
 
     log = trimsearch.run_deck(corner, "noise", noise_deck(corner, code))
     offset = trimsearch.printed(log, "node_offset_v")
     if abs(offset) > 0.05:
         raise MeasureError(f"integrating nodes {offset:.3f} V apart at the operating point, so the DAC is not balanced")
-    frequency, referred = trimsearch.read_spectrum(os.path.join(corner.directory, "noise_spectrum.txt"),
-                                                   "inoise_spectrum")
-    # Iin drives +1 into inp and -1 out of inn, so the differential input noise is twice the referred density.
-    density = 2 * referred
-    power = trimsearch.band_power(frequency, density, *BAND)
+    power = input_noise_power(corner.directory)
 
     contributions = trimsearch.noise_summary(log)
     silent = trimsearch.silent_resistors(contributions, poly_resistors(corner.netlist))

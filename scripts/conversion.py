@@ -207,15 +207,6 @@ def pulse_windows(time, current, start, stop, level, shortest=COUNT):
     return windows
 
 
-def gmc_from_pulse(time, output_difference, input_difference, before, after):
-    """gm/C from the output step across one input charge, with the output read at two flat instants."""
-    step = float(np.diff(samples_at(time, output_difference, [before, after]))[0])
-    charge = float(charges_between(time, input_difference, [before, after])[0])
-    if charge == 0:
-        raise MeasureError("no input charge between the instants")
-    return step / charge
-
-
 # NGSPICE LOG
 
 def analysis_seconds(log):

@@ -336,9 +336,12 @@ def gmc_ratios(corner, integrator, codes, tag):
     return ratios
 
 
-def search(corner, integrator):
-    """Nominal gm/C code from the range ends and nominal, then from a bracket around the estimate."""
-    codes = [SEARCH_LOW, 83, SEARCH_HIGH]
+def search(corner, integrator, reported=()):
+    """Nominal gm/C code from the range ends and nominal, then from a bracket around the estimate.
+
+    Codes in reported are run with the range, and their ratios come back with the others.
+    """
+    codes = [SEARCH_LOW, 83, SEARCH_HIGH] + [code for code in reported if code not in (SEARCH_LOW, 83, SEARCH_HIGH)]
     ratios = gmc_ratios(corner, integrator, codes, "range")
     estimate = crossing_code(codes, ratios)
     near = [code for code in bracket(estimate) if code not in codes]
@@ -348,4 +351,5 @@ def search(corner, integrator):
     found = crossing_code(codes, ratios)
     for code, ratio in sorted(zip(codes, ratios)):
         print(f"{integrator} code {code}: gm/C {ratio:.4f} of nominal", file=sys.stderr)
-    return found, span(ratios[0], ratios[2])
+    by_code = dict(zip(codes, ratios))
+    return {"code": found, "span": span(by_code[SEARCH_LOW], by_code[SEARCH_HIGH]), "ratios": by_code}

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from scripts import cal_post, conversion, measure
+from scripts import conversion, measure
 from scripts.conversion import COUNT, PERIOD
 from scripts.measure import MeasureError
 
@@ -323,32 +323,6 @@ def test_window_without_pulse_fails():
         conversion.pulse_windows(time, current, 0, 100e-9, 21e-6)
 
 
-def integrated(time, current):
-    return np.concatenate(([0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)))
-
-
-def test_gmc_from_one_pulse():
-    time = np.linspace(0, 80e-9, 801)
-    current = np.where((time >= 20e-9) & (time < 20e-9 + 0.75 * PERIOD), 2 * PULSE, 0.0)
-    output = 1e-6 + 0.97 * GMC * integrated(time, current)
-    gmc = conversion.gmc_from_pulse(time, output, current, 15e-9, 60e-9)
-    assert measure.gmc_error_pct(gmc, PERIOD, 0.25) == pytest.approx(-3.0, abs=1e-6)
-    assert output[-1] - output[0] == pytest.approx(0.97 * 8e-6, rel=2e-2)
-
-
-def test_gmc_from_pulse_sign():
-    time = np.linspace(0, 80e-9, 801)
-    current = np.where((time >= 20e-9) & (time < 49.3e-9), 2 * PULSE, 0.0)
-    output = -GMC * integrated(time, current)
-    assert conversion.gmc_from_pulse(time, output, current, 15e-9, 60e-9) == pytest.approx(-GMC)
-
-
-def test_gmc_without_charge_fails():
-    time = np.linspace(0, 80e-9, 801)
-    with pytest.raises(MeasureError, match="no input charge"):
-        conversion.gmc_from_pulse(time, np.ones(801), np.zeros(801), 15e-9, 60e-9)
-
-
 # NGSPICE LOG
 
 LOG = """
@@ -377,36 +351,3 @@ def test_log_without_figures_fails():
         conversion.transistor_count("BSIM4: 12\n")
     with pytest.raises(MeasureError, match="no MOSFET"):
         conversion.transistor_count("Circuit Inventory\nResistor: 4\n")
-
-
-# CALIBRATION CODES
-
-def code_waves(code, half, vdd=1.8):
-    time = np.array([0.0, 1e-6, 2e-6])
-    waves = {"time": time}
-    for bit in range(8):
-        level = vdd * ((code >> bit) & 1)
-        waves[f"v(xtop.t1b{bit})"] = np.array([0.0, level, level])
-    waves["v(xtop.t1h)"] = np.array([0.0, vdd * half, vdd * half])
-    return waves
-
-
-def test_final_code_reads_bits_in_order():
-    assert cal_post.final_code(code_waves(0b10010110, 0), 1.8, "t1") == 150
-    assert cal_post.final_code(code_waves(0b01101001, 1), 1.8, "t1") == 105.5
-
-
-def test_first_code_change_after_release():
-    time = np.linspace(0, 10e-6, 101)
-    waves = {"time": time,
-             "v(xtop.t1b7)": np.where(time < 6e-6, 1.8, 0.0),
-             "v(xtop.t1b6)": np.where((time > 0.5e-6) & (time < 4.05e-6), 0.0, 1.8)}
-    change = cal_post.first_code_change(waves, 1.8, ("t1b7", "t1b6"), 1e-6)
-    assert change == pytest.approx(4.05e-6, abs=0.06e-6)
-
-
-def test_search_that_never_moves_fails():
-    time = np.linspace(0, 10e-6, 101)
-    waves = {"time": time, "v(xtop.t1b7)": np.full(101, 1.8), "v(xtop.t1b6)": np.zeros(101)}
-    with pytest.raises(MeasureError, match="never change"):
-        cal_post.first_code_change(waves, 1.8, ("t1b7", "t1b6"), 1e-6)

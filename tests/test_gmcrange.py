@@ -155,3 +155,20 @@ def test_corner_needs_signoff_settings():
         trimsearch.Corner({key: value for key, value in settings.items() if key != "SIGNOFF_CSRC"})
     with pytest.raises(MeasureError, match="number"):
         trimsearch.Corner({**settings, "SIGNOFF_VDD": "high"})
+
+
+# SEARCH
+
+def test_search_returns_reported_codes(monkeypatch):
+    runs = []
+
+    def ratios(corner, integrator, codes, tag):
+        runs.append((tag, list(codes)))
+        return list(law(codes, crossing=66.0))
+
+    monkeypatch.setattr(trimsearch, "gmc_ratios", ratios)
+    found = trimsearch.search(None, "int1", reported=(128,))
+    assert runs[0] == ("range", [16, 83, 239, 128])
+    assert found["code"] == pytest.approx(66.0, abs=1e-9)
+    assert found["ratios"][128] == pytest.approx(float(law(128, crossing=66.0)))
+    assert found["span"] == pytest.approx(float(law(239, crossing=66.0) / law(16, crossing=66.0)))

@@ -1,4 +1,6 @@
 import math
+import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -118,3 +120,24 @@ XR9 a vss vss sky130_fd_pr__res_xhigh_po_0p35 L=10 mult=1 m=1
 .ends
 """)
     assert noise_bench.poly_resistors(netlist) == ["xint.xr1"]
+
+
+# KNOWN ANSWER
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_resistor_noise_through_the_bench_arithmetic(tmp_path):
+    # Two 1 Mohm resistors to ground, one per pin. Each puts 4kT/R of current noise on its own pin, and
+    # iin between the pins drives v_d = 2 R i, so the noise referred to iin is 2 R^2 (4kT/R) / (2R)^2
+    # = 2kT/R. At 300.15 K that is 2 * 1.380649e-23 * 300.15 / 1e6 = 8.2880e-27 A^2/Hz, or 8.2872e-22 A^2
+    # from 10 Hz to 100 kHz, and a 16 uA sine over it gives 10 log10(1.28e-10 / 8.2872e-22) = 111.888 dB.
+    lines = CASES.joinpath("noise_resistors.sp").read_text().splitlines()
+    lines += trimsearch.control(noise_bench.spectrum_commands())
+    deck = tmp_path / "noise.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    power = noise_bench.input_noise_power(tmp_path)
+    assert power == pytest.approx(8.2872e-22, rel=1e-3)
+    assert trimsearch.snr_db(noise_bench.FULL_SCALE, power) == pytest.approx(111.888, abs=0.01)
