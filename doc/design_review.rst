@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding of the plan's design review is a row below, with the bench or row that covers it. Where that bench is not built yet, or its row is missed, the row says so, and the part stands in ``signoff/pending``. The figures are from schematic simulations, of ``signoff run signoff/ctdsm.toml`` for the block benches and of ``signoff sim signoff/ctdsm.toml BENCH --corner C --samples 0`` for the whole-circuit benches ``cal``, ``dc`` and ``core``, without mismatch.
+Each finding of the plan's design review is a row below, with the bench or row that covers it. Where that bench is not built yet, or its row is missed, the row says so, and the part stands in ``signoff/pending``. The figures are from schematic simulations without mismatch, of ``signoff sim signoff/ctdsm.toml BENCH --corner C --samples 0`` runs at the corners named, with the transistor ``clkgen``, the isolated trim bit lines and the bridges onto the cells' own inverters.
 
 .. list-table::
    :header-rows: 1
@@ -15,22 +15,22 @@ Each finding of the plan's design review is a row below, with the bench or row t
      - Noise closed at tt only misses 72 dB at ss_hot.
      - serious
      - Noise budget closed at ss_hot.
-     - ``noise`` bench (``noise_snr``) at every corner, built; 70.7 dB at ff_hot, pending
+     - ``noise`` bench (``noise_snr``) at every corner, with full scale counted per side: met, 76.75 dB at ff_hot the least
    * - 2
      - CI time of the whole-circuit runs.
      - serious
      - DC run at most 5 CPU-minutes, calibration run at most 1.5, device count reported.
-     - ``cal_cpu_s``, ``dc_cpu_s`` and the device counts in the CI log. A dc run takes 1553 to 1824 CPU seconds and a cal run 553 at tt, about 5.5 and 6 times the caps, because the circuit has 1389 MOSFETs (finding 25); pending
+     - ``dc_cpu`` and ``device_count`` on the ``dc`` bench, printed for every run in the CI log: 781 CPU seconds at tt with 1068 MOSFETs, still over the 5 minutes planned (finding 35)
    * - 3
      - INT2's calibration change is lost in offsets.
      - serious
      - INT2 trimmed with an I_P pulse, the other integrator isolated.
-     - ``cal`` bench: the logic gives INT2's search DAC1's pulse through ``aux`` with INT1 in reset and parked, and INT2 parked while INT1 is trimmed. INT2 ends 21.1% low at tt because of the unsettled trial after a large code step (``doc/failures.md``), so ``int2_gmc_error`` is pending
+     - ``dc`` bench: the logic gives INT2's search DAC1's pulse through ``aux`` with INT1 in reset and parked. INT2 ends 9.6% low at tt because its trials after large code steps run unsettled (``doc/failures.md``), so ``int2_gmc_error`` is pending
    * - 4
      - A truncating search leaves one LSB.
      - serious
      - 8-bit code with a rounding comparison, range inside codes 16 to 239.
-     - logic unit bench (``tests/test_logic.py``): targets of 40.3 and 128.7 end at codes 40 and 129, so the half unit rounds both ways; the ``cal`` rows, pending
+     - logic unit bench (``tests/test_logic.py``): targets of 40.3 and 128.7 end at codes 40 and 129, so the half unit rounds both ways; the gm/C rows from ``dc``, pending
    * - 5
      - The pulse ends at the strobing edge.
      - serious
@@ -40,7 +40,7 @@ Each finding of the plan's design review is a row below, with the bench or row t
      - A high-impedance summing node trips at twice the reference.
      - serious
      - Reset current stored, flat difference integrated.
-     - ``compcal`` bench (``comp_cal_high``, ``comp_cal_low``) at every corner, built; the low decision misses at ss_cold and ss_hot, pending
+     - ``compcal`` bench (``comp_cal_high``, ``comp_cal_low``) with trials from the measured reference: met at every corner
    * - 7
      - The next trial code settles during the measurement.
      - serious
@@ -50,27 +50,27 @@ Each finding of the plan's design review is a row below, with the bench or row t
      - Standard-Vt PMOS has no operating point at 1.62 V.
      - serious
      - pfet_01v8_lvt for PMOS sources, cascodes, DAC and CMFB.
-     - ``headroom`` bench (``int1_headroom``) at ss_cold and ss_hot, built; -3.9 mV at ss_hot in the trim's replica branch, pending
+     - ``headroom`` bench (``int1_headroom``) at ss_cold and ss_hot: 51.7 mV at ss_hot, met
    * - 9
      - Power table and noise model disagreed.
      - moderate
      - Recounted with six branches.
-     - ``power`` row: 0.737 mW of transistors at tt in ``dc``; the logic's power is not added yet, pending
+     - ``power`` row: 0.891 mW of transistors at tt in ``dc``; the logic's power is not added yet, pending
    * - 10
      - DC error terms summed to three counts.
      - moderate
      - Budget stated in counts.
-     - ``dc_error`` with 3 samples: at most two counts (0.0156 FS, ss_cold) in the samples at tt, ss_cold, ff_hot and ss_hot of a clean-clone CI run, and 0 to one count without mismatch; two ff_cold samples stop at the hand-over, where INT2's output branch turns off, pending
+     - ``dc_error`` with 3 samples at every corner: 0 without mismatch at tt and ff_hot, where the run now passes the hand-over; the samples are read from the CI run
    * - 11
      - Calibration could start before the bias cell.
      - moderate
      - rst_n held low 2 us, end codes set cal_err.
-     - ``startup`` row (pending at ss_cold), and the logic unit bench's end-code cases: ends at 0 and at 255, and a target of 300 saturated at 255, set ``cal_err``
+     - ``startup`` row (pending at ss_hot, 2.11 us), ``trim_line_settle``, and the logic unit bench's end-code cases: ends at 0 and at 255, and a target of 300 saturated at 255, set ``cal_err``
    * - 12
      - State peak at ff_cold too high.
      - moderate
      - Range set by the state.
-     - ``dc_swing``: 1.22 at ff_cold and 0.40 at ss_cold without mismatch, with the trims where the calibration left them; pending
+     - ``dc_swing``: 0.48 at tt and 0.43 at ff_hot without mismatch; 1.22 at ff_cold in the last run of the earlier clock generator; pending
    * - 13
      - Model agreement is one count.
      - minor
@@ -100,7 +100,7 @@ Each finding of the plan's design review is a row below, with the bench or row t
      - INT1 is trimmed without the source's shunt load on C1.
      - serious
      - The input stays connected through calibration, and the ports table sets the source (at least 1 Mohm, at most 2 pF per side, quiet while ``cal_done`` is low).
-     - the corner's source (1 Mohm and ``csrc`` per side) in the ``gmcrange`` and ``noise`` benches, and in ``cal`` and ``dc``, whose input stays connected through the calibration with zero differential current until ``cal_done``
+     - the corner's source (1 Mohm and ``csrc`` per side) in the ``gmcrange`` and ``noise`` benches, and in ``dc``, whose input stays connected through the calibration with zero differential current until ``cal_done``
    * - 19
      - Balanced DAC switches short the integrating nodes in count 0.
      - serious
@@ -115,12 +115,12 @@ Each finding of the plan's design review is a row below, with the bench or row t
      - The comparator's strobe, the logic's capture and the next code all fell on one edge.
      - serious
      - One job an edge: latch at count 1, capture and next code at count 2, store in count 3.
-     - logic unit bench (latch at count 1 in ``clkgen``, capture and next code at count 2, store in count 3), and the ``cal`` rows
+     - logic unit bench (latch at count 1 in ``clkgen``, capture and next code at count 2, store in count 3), and the gm/C rows from ``dc``
    * - 22
      - Trim units switched off at their cascodes kick the shared gate line, and so does a switched reference branch.
      - serious
      - Every unit and the reference are steered between load and a dump at the load's voltage during the search, and the unused units are turned off once at the hand-over.
-     - ``gmcrange`` code steps 128 to 64 and 83 to 128 (met), the planted fault ``trim_dump_switch_polarity`` (caught by ``trim_step_up``), ``compcal``, and ``dc_swing`` over the first eight conversion cycles after the hand-over. At ff_hot the switch-off at the hand-over turns INT2's output branch off for an instant, pending
+     - ``gmcrange`` code steps 128 to 64 and 83 to 128 (met), the planted fault ``trim_replica_dump_cascode_gate`` (caught by ``trim_step_up``), ``compcal``, and ``handover_error`` on ``dc`` (pending, finding 29)
    * - 23
      - The rounding comparison had no half step, and rounding up from 255 wrapped to 0.
      - moderate
@@ -130,14 +130,154 @@ Each finding of the plan's design review is a row below, with the bench or row t
      - A 2 pF source at every corner is worst only at ss.
      - moderate
      - The corner's ``csrc`` in the locked corners: 2 pF at ss, none at ff, 1 pF at tt.
-     - ``gmcrange`` and ``noise`` with the corner's ``csrc``, and ``cal``, ``dc`` and ``dc_swing`` at every corner with the corner's ``csrc``
+     - ``gmcrange`` and ``noise`` with the corner's ``csrc``, and ``dc`` and ``dc_swing`` at every corner with the corner's ``csrc``
    * - 25
      - The first design counts about 750 devices, so a DC run takes about 8 CPU minutes.
      - moderate
      - Cascode gate switches shared across branches, binary units as one kit device with ``m=``.
-     - device count and CPU time in the CI log of ``cal`` and ``dc``: 1389 MOSFETs (clkgen 432 with 28 in each of nine flops, trims 435, bridge buffers 146), so a dc run takes about 27 CPU minutes, pending
+     - ``device_count`` and ``dc_cpu`` on ``dc``: 1068 MOSFETs with the transistor ``clkgen`` and the bridges onto the cells' own inverters, 781 CPU seconds at tt
    * - 26
      - INT2's state reaches 0.56 to 0.65 of its ff_cold branch at 0.9 FS.
      - minor
      - INT2's branch raised to 13 uA at tt.
      - ``dc_swing`` (INT2 0.47 at ff_hot and 0.50 at ff_cold in the ``core`` bench at the ``gmcrange`` codes), and the model's swing at 0.9 FS (not built)
+   * - 27
+     - After a large downward code step the node common mode settles in 36 to 61 ns, and 64 fF of reference line on one calibration node turns that ramp into a difference, so INT1 ends at code 32 and INT2 at 64.
+     - serious
+     - Equal capacitance on both calibration nodes in every phase, their common mode held, their swing within the integrators' compliance.
+     - not built yet: the balanced calibration input of ``comp`` and its ``compcal`` case with a common-mode step; the gm/C rows read from ``dc``, pending
+   * - 28
+     - At ss the store falls while the reset is incomplete, so the trial at code 128 sees a step 10% small.
+     - serious
+     - The store moves after the reset release, so the residue is stored and cancels.
+     - not built yet: the store after the release in ``clkgen`` and ``ctdsm_cal``; the gm/C rows at ss_cold and ss_hot, pending
+   * - 29
+     - Switching the dumped trim units off at the hand-over moves ``pb`` by 42 mV and cuts the output branches by 20%.
+     - serious
+     - Each bit's source gate line isolated from ``pb`` before it is pulled to vdd.
+     - ``handover_error`` on the ``dc`` bench: the bit lines now sit behind transmission gates, ``pb`` moves 0.22 mV at the switch-off (41 mV before) and the branch currents hold within 0.2 LSB over the two hand-over periods, but after the loop closes they rise by about 3.4% and settle slowly (3.55 LSB at tt, 4.39 LSB at ff_hot), pending; the ``dc`` run at ff_hot now passes the hand-over (``dc_error`` 0, swing 0.43)
+   * - 30
+     - The untrimmed gm/C was read in the comparator's floating window, 4 to 10 points low.
+     - moderate
+     - Read from the integrating nodes' voltage difference.
+     - ``int1_gmc_error_untrimmed`` and ``int2_gmc_error_untrimmed`` from ``dc``, read from the integrating nodes' voltage difference (+29.5% and +22.9% at tt), beside ``gmcrange``'s step method at code 128 (+28.1% and +22.1% at tt)
+   * - 31
+     - The noise bench doubled the input-referred density while full scale is counted per side, so the SNR read 6.02 dB low.
+     - serious
+     - One convention for full scale, and a known-answer test of the noise arithmetic.
+     - ``noise`` bench with one source between ``inp`` and ``inn`` and a known-answer test of two 1 Mohm resistors (``tests/test_noise.py``); ``noise_snr`` is met at every corner, 76.75 dB at ff_hot the least
+   * - 32
+     - The comparator bench set its trials around a nominal reference while the real one is 1.15% low at ss_cold.
+     - moderate
+     - Trials scaled from the reference measured in the same run.
+     - ``compcal`` sets its trials from the reference measured in the same run (``ref_ua``, 3.953 uA at ss_cold); ``comp_cal_low`` is met at every corner
+   * - 33
+     - The bias cell's start-up boost switches are NMOS gates on the timer ramp, which barely turn on at ss_cold (14.8 us to 2%).
+     - serious
+     - A full-swing enable drives the boost through transmission gates and holds it past the ramp.
+     - not built yet: ``bias_startup`` at ss_cold, pending with its figure
+   * - 34
+     - INT1's trim sources keep 16 to 29 mV of headroom at ss_hot and the replica -3.9 mV.
+     - serious
+     - Lower the sources' V_DSAT or the nodes' V_GS, and the half-unit cascode at the common density.
+     - ``int1_headroom``: 51.7 mV at ss_hot and 83.8 mV at ss_cold, met, with the trim cascodes at twice the bias density and the replica's half-unit cascode at the common V_SG
+   * - 35
+     - 1389 MOSFETs give 1681 CPU seconds a DC run and a CI of 114 minutes.
+     - serious
+     - A hand-written ``clkgen``, bridges onto the cells' own inverters, a 10 ns maximum step, and the calibration rows read from the DC run.
+     - ``device_count`` and ``dc_cpu`` on the ``dc`` bench: 1068 MOSFETs (``clkgen`` 149 transistors, the bridges onto the cells' own inverters, two kit inverters for the flags), 781 CPU seconds at tt and 882 at ff_hot with a 10 ns maximum step; the calibration rows read from ``dc``, so ``cal`` is gone
+   * - 36
+     - C1 is about 70% MOS gate capacitance, so gm/C after calibration moves with temperature, inversion level and signal.
+     - moderate
+     - The model takes gm/C against state from a block simulation, and the datasheet reports gm/C at the trimmed code against temperature.
+     - not built yet: the behavioural model's third harmonic and the datasheet
+   * - 37
+     - Per side INT1's state is 0.63 of its ff_cold branch at 0.9 FS and INT2's 0.69, and INT2 read 2.5 times the ideal loop in the DC test.
+     - serious
+     - States restated per side, the DC test holds each within 0.4 of the ff_cold branch, INT2's excess found.
+     - ``dc_swing`` at every corner: 0.48 at tt and 0.43 at ff_hot, pending at ff_cold
+   * - 38
+     - A 1000-MOSFET cap is below the landed leaves plus the parts the plan adds.
+     - serious
+     - A per-block count table with a cap, and the CI time stated.
+     - ``device_count`` (at most 1150), 1068 on the schematic; the CI time is stated with each landing
+   * - 39
+     - With the store after the release its end falls on the edge that starts DAC1's pulse and fires the latch in every calibration period.
+     - serious
+     - Store switches open first and the pulse starts at least 0.5 ns later, and the latch fires only in decision periods.
+     - not built yet: the new edge order in ``clkgen`` with ``compcal`` at ff_hot and ss_cold
+   * - 40
+     - From the release to the decision the comparator's nodes are storing or floating, so no clamped instant is left for the untrimmed gm/C.
+     - moderate
+     - The untrimmed gm/C is read from the integrating nodes' voltage difference.
+     - as finding 30: the untrimmed rows from the integrating nodes' voltage difference and the output devices' gm
+   * - 41
+     - Trim bit lines charged from ``pb`` through weak switches would need about 4 us at ss_cold.
+     - moderate
+     - Transmission gates sized to settle within the hold, and the ``startup`` bench includes the trim's lines.
+     - ``trim_line_settle`` on the ``startup`` bench: the slowest bit line is within 1 mV of ``pb`` 0.55 us after the ramp at ss_cold and 1.71 us at ss_hot, met
+   * - 42
+     - For common mode the node devices are diodes, so a code step settles with about C/(2 gm), 42 to 54 ns on INT1 at ss_hot, and the trials had 20 ns.
+     - serious
+     - Interleaved searches, so every trial's code settles for about 107 ns, and a common-mode boost.
+     - not built yet: the interleaved search and the boosts; the gm/C rows and ``cal_cycles`` from ``dc``
+   * - 43
+     - With settled trials the searches still land 2.6 to 6.2 codes high for INT1 and 7 to 26 for INT2, a fixed error of 0.3 to 0.5 uA at the comparator's input.
+     - serious
+     - Equal currents in the two memories in every phase.
+     - not built yet: the balanced calibration input and its ``compcal`` cases
+   * - 44
+     - A preset of the integrating nodes from the replica moved the CMFB level and shifted INT2's landing by 5 to 16 codes.
+     - moderate
+     - Not used.
+     - nothing to cover: the preset is not in the design
+   * - 45
+     - Splitting the reference between the two memories halves its weight.
+     - serious
+     - A dummy equal to the reference on the far side, the reference moving from the near side to the far side.
+     - not built yet: the balanced calibration input of ``comp``
+   * - 46
+     - A one-count store that starts from the other integrator's level leaves about 15% of a 0.3 to 0.5 uA step.
+     - serious
+     - The store opens at the count-3 edge before, with the incoming integrator already steered and in reset.
+     - not built yet: ``compcal`` with two input levels 0.5 uA apart in alternate stores
+   * - 47
+     - The parked integrator's code step flows into the weak DAC dump nodes, which hit a rail.
+     - serious
+     - Each integrator parks on a clamp of its own at the calibration input's voltage.
+     - not built yet: the parking clamps, with ``headroom`` through the park at ss_cold and ss_hot
+   * - 48
+     - Neither a faster CMFB nor a sink pair held to the replica brings the common-mode time constant under 25 ns.
+     - serious
+     - A boost that feeds back a fraction of the nodes' common-mode displacement current, with no DC path.
+     - not built yet: the boost, its short deck at ss_hot and ``stability`` with it on
+   * - 49
+     - A boost that sets a level or carries DC current moves the calibrated operating point.
+     - serious
+     - The boost carries no DC current and stays on the nodes in conversion.
+     - not built yet: ``gmcrange`` with the boost on and off at ff_cold and ss_hot
+   * - 50
+     - The 1100-MOSFET table left 25 devices spare against the parts still to come.
+     - serious
+     - A recounted table with a cap of 1150, and the DC run at about 1400 CPU s.
+     - ``device_count``: 1068 of 1150, with trim and trim2 at 523 of their 530 and int1 and int2 at 126 of 150
+   * - 51
+     - The sign-off's own extraction writes every unit and finger as a device, about 2850 MOSFETs in a DC run.
+     - serious
+     - Each drawn cell extracted with parallel devices merged and named as its ``extracted`` netlist.
+     - not built yet: the drawn core; the device-count row on the extracted DC run
+   * - 52
+     - Once ``trim`` is drawn the planted dump-switch fault in ``trim.sch`` reaches no bench.
+     - serious
+     - The slip moves to a cell that stays schematic, and is remade if the off path changes.
+     - the planted fault is remade on the new off path as ``trim_replica_dump_cascode_gate``, caught by ``trim_step_up`` at every corner (+3.3 to +4.0 LSB); it still patches ``trim.sch`` and moves to ``trim2`` once ``trim`` is drawn
+   * - 53
+     - The headroom repair was placed after calibration, but resizing moves C1, the nominal codes and the common-mode time constant.
+     - serious
+     - The headroom repair comes first, with the trim's isolating switches.
+     - ``int1_headroom`` met before the calibration work, with the node devices unchanged, so the nominal codes moved by less than a code (``gmcrange``: INT1 65.5, 105.8, 72.0, 55.5, 36.9 at tt, ss_hot, ff_hot, ss_cold, ff_cold)
+   * - 54
+     - Logic power from the routed netlist and a nominal code from ``gmcrange`` cannot reach the ``dc`` bench, since benches share no results.
+     - moderate
+     - ``dc`` synthesises the logic itself, and prints final codes while ``gmcrange`` prints the nominal codes.
+     - ``dc`` prints ``int1_code`` and ``int2_code`` (64 and 64 at tt) and ``gmcrange`` the nominal codes (65.5 and 77.0 at tt); the logic's power from Yosys and OpenSTA in ``dc`` is not built yet

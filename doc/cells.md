@@ -1,11 +1,11 @@
 # Leaf cells and their pins
 
-Every leaf is an xschem schematic in `cells/xschem/`, netlisted by the Makefile into `build/xschem/CELL.spice`. The levels above them (`clkgen`, `ctdsm`, `ctdsm_top`) are written against the `.subckt` lines below, so a pin is never renamed or reordered without changing every user.
+Every leaf is an xschem schematic in `cells/xschem/`, netlisted by the Makefile into `build/xschem/CELL.spice`. The levels above them (`ctdsm`, `ctdsm_top`) are written against the `.subckt` lines below, so a pin is never renamed or reordered without changing every user.
 
 ## Conventions
 
 - A current "into" a pin flows from the driving block into that pin. An integrator output current is the net current that the output branch delivers into its load, so a positive `i_op - i_on` pushes more current into the load's positive pin.
-- Digital controls swing from `vss` to `vdd` and come from kit cells. Each cell makes its own complements.
+- Digital controls swing from `vss` to `vdd`. Each control pin drives one CMOS input inverter of its cell, because the logic's d_cosim bridges drive the pins directly, and each cell makes its own complements and switch drives from there.
 - Every current scales from `iref` (10 uA at every corner). At tt a `pfet_01v8_lvt` of W = 1 um and L = 4 um with its gate on `pb` and its drain held by a cascode on `pc` carries 1.0 uA, and an `nfet_01v8` of W = 1 um and L = 4 um on `nb` and `nc` carries 1.0 uA. Other sizes scale from these.
 - I_P = 21.33 uA (DAC1 pulse), so I_FS = 0.75 I_P = 16 uA. The DAC unit is I_P/32 = 0.667 uA.
 
@@ -55,7 +55,7 @@ With `cal` and `park` both low the outputs go to `outp`, `outn`. `cal` and `park
 | `pb`, `pc` | in | fixed source gate line and cascode line from `bias` |
 | `b7` to `b0` | in | code, MSB first; a unit whose bit is low is steered at its cascodes into a dump held near its load's voltage |
 | `half` | in | high: the half-LSB rounding unit goes to the load |
-| `off` | in | high: every unit not steered to the load is switched off at its cascodes (after calibration) |
+| `off` | in | high (after calibration): each bit whose input is low has its own source gate line isolated from `pb` by a transmission gate and pulled to vdd, so its units stop without taking charge from `pb` |
 
 ## dac and dac2
 
@@ -121,7 +121,7 @@ The voltages and times below were read from schematic simulations of the block b
 
 ## Levels above the leaves
 
-`clkgen`, `ctdsm` and `ctdsm_top` are hand-written SPICE in `cells/spice/`, and `ctdsm_cal` is SystemVerilog in `rtl/`. Their pins are fixed here in the same way.
+`clkgen` is a transistor leaf in `cells/xschem/`, `ctdsm` and `ctdsm_top` are hand-written SPICE in `cells/spice/`, and `ctdsm_cal` is SystemVerilog in `rtl/`. Their pins are fixed here in the same way.
 
 ```
 .subckt clkgen vdd vss clk4x rst_n q cal pulse store_en integ_en latch d1up d1dn d2up d2dn store integ cnt0 cnt1 dec dout
@@ -130,7 +130,7 @@ The voltages and times below were read from schematic simulations of the block b
 .subckt ctdsm_top vdd vss iref clk4x rst_n inp inn dout cal_done cal_err
 ```
 
-`clkgen` is built of sky130_fd_sc_hd cells. It divides `clk4x` by four into the phase count (`cnt1`, `cnt0`, count 0 starting at the sampling edge) and clears every flop while `rst_n` is low.
+`clkgen` is built of 149 transistors: a two-bit Johnson counter and seven dynamic master-slave flops, each forced to its reset state in the master while `rst_n` is low, so the release may fall in either clock phase. It divides `clk4x` by four into the phase count (`cnt1`, `cnt0`, count 0 starting at the sampling edge). Each DAC window flop drives its DAC through one inverter, and its master reloads in count 1 the value it took at the count-1 edge, so `q` and `pulse` must hold from the count-1 edge to the count-2 edge (the comparator holds its decision through count 1, and the logic changes `pulse` only at count-2 edges).
 
 | pin | dir | meaning |
 |---|---|---|
@@ -146,7 +146,7 @@ The voltages and times below were read from schematic simulations of the block b
 | `cnt0`, `cnt1`, `dec` | out | buffered count and decision for the logic |
 | `dout` | out | bitstream, retimed to the sampling edge |
 
-`ctdsm` is the core: every leaf, `clkgen` and estimated wire loads. Its control pins come from `ctdsm_cal` through kit buffers.
+`ctdsm` is the core: every leaf, `clkgen` and estimated wire loads. Its control pins come straight from the d_cosim bridges of `ctdsm_top` and drive each receiving cell's own input inverter. `cal_done` and `cal_err` leave `ctdsm_top` through an inverting bridge and one kit `inv_1` each, the fewest devices that drive a pin.
 
 | pin | meaning |
 |---|---|

@@ -22,6 +22,13 @@ Each note is a failure met while designing a block, with its cause and fix. Ever
 - **Trim span short.** The node devices' gm grew as I^0.48 because mobility falls at high V_ov, so gm/C covered only 2.3 of the 2.385 that the range of 0.65 to 1.55 needs. The nodes now run at I less a fixed offset (about 3 uA in INT1, taken off the replica and both output branches by cascoded sinks), with the CMFB acting through NMOS sinks, and the span is 2.6 to 2.87 at every corner.
 - **Output imbalance from the offset.** With the offset the nodes ran at about 0.97 I, so each output leaked up to 2 uA of common-mode current into the next stage. A replica 1.5% (INT1) and 3% (INT2) smaller balances them within 0.3 uA over codes 16 to 239.
 - **CMFB sink noise.** A 12/20 sink at 5 uA added 0.5 nA of INT1's input noise. A 5/20 sink at a higher V_ov cuts its gm.
+- **Long cascodes sat high.** For INT1's source headroom the trim cascodes moved to W/L 2 per uA. Cascodes at the least width with a longer L but the same W/L had a V_SG up to 100 mV higher and left -22 mV at ss_cold, so each narrow cascode's L is now chosen by its V_SG, from a characterisation of the kit device.
+- **Narrow cascodes ran short.** Cascodes of W 0.47 to 1.9 um at L = 0.35 um kept only 42 to 45 mV at ss_hot. L = 0.38 um fixed them, and in the replica branch L = 0.365 or 0.35 um shares its small headroom between source and cascode.
+- **Code step after the cascode resize.** Twice the cascode gate charge took `trim_step_up` to -0.510 LSB at ss_cold. Twice the `pc` decoupling (100/10) brought it back to -0.291 LSB.
+- **Bit lines rode up with the supply.** Standard-Vt transmission gates of 0.42 to 1 um between `pb` and the bit lines let the lines follow the supply ramp and then empty into `pb`, so the bias settled in 6.35 us at tt and 11.05 us at ss_cold. Low-Vt NMOS sides sized with each line's gate load fixed it (`bitline_settle_us` 0.55 us at ss_cold).
+- **Oversized gates kicked INT2.** Transmission gates of 4, 2 and 1 um in trim2 gave INT2 a -0.51 LSB step when `off` rose. trim2's gates are now 0.8 um at most.
+- **Decoupling note.** The `pc` decoupling device was noted as 20.5 pF, but the model gives 3.6 pF for 50/10 at tt. The notes now give 7.2 pF (trim) and 3.6 pF (trim2).
+- **Planted fault that crashed the bench.** The first fault on the new off path (bit 7's pull-up on `off` instead of `offn`) fought the transmission gate at every code with bit 7 low, shifted `pb`, and made `gmcrange` stop in its code search at tt and ss_cold, which is no catch. The fault now moves the replica's bit-7 dump cascode gate to `gl7`, which acts only at the code step and is caught at every corner.
 
 ## bias, dac, dac2 and comp
 
@@ -58,9 +65,15 @@ Each note is a failure met while designing a block, with its cause and fix. Ever
 - **Pulse found at half its peak.** DAC1's edges ring for about 4 ns with spikes near 88 uA on a 42.7 uA differential pulse, so a half-peak threshold found false pulses and read c = 0.09. Pulses are now found at a fixed share of I_P and must last at least one count.
 - **Swing from the output ammeters alone.** INT1's output ammeters idle near zero because each carries source less sink, so the swing divided by their sum failed. The branch-source ammeters (`vb1p`, `vb1n`, `vb2p`, `vb2n`) give the denominator.
 - **Samples on a clock edge.** A sample in the middle of count 0 falls on the falling edge of `clk4x`, where the ammeters glitch. Samples are taken 0.7 of a count in.
+- **Kit flops cost the run.** The nine kit flops and their gates were 432 of 1389 MOSFETs, and every transistor is evaluated at every Newton iteration. `clkgen` is now a transistor leaf of 149 MOSFETs with dynamic master-slave flops, and the kit buffers on the bridges gave way to the cells' own input inverters, so a whole `dc` run has 1068 MOSFETs and takes 781 CPU seconds at tt.
+- **Reset released in the high clock phase.** A dynamic flop whose slave alone was forced by the reset lost its state when the release fell in the high phase. Every master now holds the reset value while `rst_n` is low.
+- **Swing at ff_cold with the new clock edges.** With fixed codes the `core` bench's swing at ff_cold rose from 0.48 with the kit clkgen to 0.80 with the leaf (INT2), while the edges moved by about 0.2 ns. The cause is not found yet, and `dc_swing` stays open.
+- **Maximum step.** A 10 ns maximum step gave the same final codes (32 and 64), `cal_cycles` and power as 0.5 ns in a whole `dc` run at tt, with the mean one count away and 12% less CPU time.
+- **Reference vector lost between analyses.** In `compcal` a vector made with `let` after the first `tran` was gone once the second `tran` opened a new plot, so the measured reference is echoed before `alterparam` and `reset`.
+- **Hand-over figure from the wrong instant.** The branch currents change two periods before `cal_done`, when `off` rises, so the hand-over figure is referred to the period before `off` rises, not to `cal_done`.
 
 ## Calibration in the whole circuit
 
-- **Decisions after large code steps (not fixed).** In the `cal` bench at tt the INT1 search ends at code 32 and INT2's at 64, where the `gmcrange` bench puts nominal gm/C near 66 and 77, so gm/C is 34% and 21% low after calibration. A scratch deck of `ctdsm` that ran trials at fixed codes showed the cause. A code step moves the trim currents within a count, but the integrating nodes' common mode follows with a time constant of 41 to 53 ns (about 27 pF of node gate capacitance against 0.54 mS). The first trial after a step of 16 codes or more then runs on an unsettled integrator. Its output common-mode current drifts by 5 to 25 uA between `store` and `integ`, which overloads the comparator's current memories (their gates cut off, `calp` and `caln` rise to 1.5 V and the reference branch loses 1.1 uA of its 4 uA), and the decision reads "above". Repeated trials at one code decide correctly. The fix belongs in the leaves: a calibration input in `comp` that rejects a common-mode step of about 25 uA between store and integration (and a `compcal` case with such a step), and a way for the integrators' node common mode to follow a code step. Giving the nodes four to five time constants per trial would need about 100 cycles against the 48 allowed.
+- **Decisions after large code steps (not fixed).** In the first cut's `cal` bench at tt the INT1 search ended at code 32 and INT2's at 64, where the `gmcrange` bench puts nominal gm/C near 66 and 77, so gm/C is 34% and 21% low after calibration. A scratch deck of `ctdsm` that ran trials at fixed codes showed the cause. A code step moves the trim currents within a count, but the integrating nodes' common mode follows with a time constant of 41 to 53 ns (about 27 pF of node gate capacitance against 0.54 mS). The first trial after a step of 16 codes or more then runs on an unsettled integrator. Its output common-mode current drifts by 5 to 25 uA between `store` and `integ`, which overloads the comparator's current memories (their gates cut off, `calp` and `caln` rise to 1.5 V and the reference branch loses 1.1 uA of its 4 uA), and the decision reads "above". Repeated trials at one code decide correctly. The fix belongs in the leaves: a calibration input in `comp` that rejects a common-mode step of about 25 uA between store and integration (and a `compcal` case with such a step), and a way for the integrators' node common mode to follow a code step. Giving the nodes four to five time constants per trial would need about 100 cycles against the 48 allowed. With the transistor `clkgen` and the resized trims the `dc` run ends at codes 64 and 64 at tt (gm/C -0.1% and -9.6%) and at 32 and 64 at ff_hot (-23.7% and -6.8%), so the searches still land on the wrong side of a large step.
 - **Reset residue (not fixed).** INT1's differential reset settles with a time constant of about 5.5 ns, because the reset switch was sized for C1 alone and the node gate capacitance is about 2.3 times C1. The stored current is then 0.25 to 0.4 uA above the zero state, 3 to 5% of the 8 uA step, and held codes decide 3 to 8% high. A reset switch about three times wider would bring the time constant near 2 ns.
-- **Hand-over step.** When the dumped trim units switch off at the hand-over, INT1's branch current drops from 41.6 to 33.6 uA and INT2's from 21.3 to 17.1 uA, and they recover by about 0.08 uA a period, so INT1's gm/C in conversion drifts by 10% over the 256 cycles. The `dc` bench's swing includes these cycles.
+- **Hand-over step (partly fixed).** Switching the dumped trim units off at their cascodes moved `pb` by 42 mV, cut INT1's branch current from 41.6 to 33.6 uA and turned INT2's output branch off at ff_hot. Each bit's source gate line is now isolated from `pb` by a transmission gate before it is pulled to vdd, `pb` moves 0.22 mV, and the `dc` run at ff_hot passes the hand-over. The branch currents still rise by about 3.4% once the loop closes and settle over several microseconds to about 0.6% above their calibration values (3.55 LSB at tt, 4.39 LSB at ff_hot against 0.5), a common shift of the bias lines that is not diagnosed yet.
