@@ -77,3 +77,5 @@ Each note is a failure met while designing a block, with its cause and fix. Ever
 - **Decisions after large code steps (not fixed).** In the first cut's `cal` bench at tt the INT1 search ended at code 32 and INT2's at 64, where the `gmcrange` bench puts nominal gm/C near 66 and 77, so gm/C is 34% and 21% low after calibration. A scratch deck of `ctdsm` that ran trials at fixed codes showed the cause. A code step moves the trim currents within a count, but the integrating nodes' common mode follows with a time constant of 41 to 53 ns (about 27 pF of node gate capacitance against 0.54 mS). The first trial after a step of 16 codes or more then runs on an unsettled integrator. Its output common-mode current drifts by 5 to 25 uA between `store` and `integ`, which overloads the comparator's current memories (their gates cut off, `calp` and `caln` rise to 1.5 V and the reference branch loses 1.1 uA of its 4 uA), and the decision reads "above". Repeated trials at one code decide correctly. The fix belongs in the leaves: a calibration input in `comp` that rejects a common-mode step of about 25 uA between store and integration (and a `compcal` case with such a step), and a way for the integrators' node common mode to follow a code step. Giving the nodes four to five time constants per trial would need about 100 cycles against the 48 allowed. With the transistor `clkgen` and the resized trims the `dc` run ends at codes 64 and 64 at tt (gm/C -0.1% and -9.6%) and at 32 and 64 at ff_hot (-23.7% and -6.8%), so the searches still land on the wrong side of a large step.
 - **Reset residue (not fixed).** INT1's differential reset settles with a time constant of about 5.5 ns, because the reset switch was sized for C1 alone and the node gate capacitance is about 2.3 times C1. The stored current is then 0.25 to 0.4 uA above the zero state, 3 to 5% of the 8 uA step, and held codes decide 3 to 8% high. A reset switch about three times wider would bring the time constant near 2 ns.
 - **Hand-over step (partly fixed).** Switching the dumped trim units off at their cascodes moved `pb` by 42 mV, cut INT1's branch current from 41.6 to 33.6 uA and turned INT2's output branch off at ff_hot. Each bit's source gate line is now isolated from `pb` by a transmission gate before it is pulled to vdd, `pb` moves 0.22 mV, and the `dc` run at ff_hot passes the hand-over. The branch currents still rise by about 3.4% once the loop closes and settle over several microseconds to about 0.6% above their calibration values (3.55 LSB at tt, 4.39 LSB at ff_hot against 0.5), because `pb` dips by about 10 mV as the loop closes and recovers over microseconds (a scratch copy of the `dc` deck at tt with the bias lines saved). What takes the charge from `pb` there, the integrators' release or DAC2's first pulses on the shared line, is not found yet.
+- **Branch off as the loop closes at ff_cold.** In the clean-clone CI run the dc runs at ff_cold (nominal and sample 2) stopped at `cal_done`, where INT1's output-branch source current fell from 20.4 to 12.0 uA and INT2's from 7.4 to -1.2 uA for an instant. This is the same dip of `pb` as the loop closes, deepest where the trimmed bias is least, and it is not fixed yet.
+- **Planted fault stopped the bench.** On the `gmcrange` bench as it now stands, the patched copy of `trim_replica_dump_cascode_gate` stops in the code search at four corners ("gm/C does not rise with code"), so the fault is not caught there. It stands in `signoff/pending` until it is remade.
