@@ -39,7 +39,8 @@ def transconductance(integrator, device):
     return f"@m.xtop.xcore.{INSTANCES[integrator]}.{device}.msky130_fd_pr__nfet_01v8[gm]"
 
 
-SAVED = (["v(clk4x)", "v(rst_n)", "v(cal_done)", "v(xtop.off)", "v(dout)", "i(vsupply)", "i(vsigp)", "i(vsign)"]
+LINES = ("v(xtop.xcore.pb)", "v(xtop.xcore.pc)")
+SAVED = (["v(clk4x)", "v(rst_n)", "v(cal_done)", "v(xtop.off)", "v(dout)", "i(vsupply)", "i(vsigp)", "i(vsign)", *LINES]
          + [node for pair in NODES.values() for node in pair] + [core(name) for name in AMMETERS] + CODE_BITS
          + [transconductance(integrator, device) for integrator in INSTANCES for device in OUTPUT_DEVICES])
 
