@@ -183,10 +183,15 @@ def figures(waves, vdd, log):
 
     # SWING
     swings = {}
+    notes = []
     for integrator, names in BRANCHES.items():
         currents = [measure.column(waves, core(name)) for name in names]
-        swings[f"{integrator}_conversion"] = conversion.swing_between(time, *currents, first, last)
-        swings[f"{integrator}_handover"] = conversion.swing_between(time, *currents, done, done + HANDOVER * PERIOD)
+        for window, start, stop in (("conversion", first, last), ("handover", done, done + HANDOVER * PERIOD)):
+            swings[f"{integrator}_{window}"] = conversion.swing_between(time, *currents, start, stop)
+            off = conversion.off_instants(time, *currents[2:], start, stop)
+            if off.size:
+                notes.append(f"{integrator} branch source is off in the {window} window from {off[0] * 1e6:.4f} us"
+                             f" to {off[-1] * 1e6:.4f} us, so its swing is taken as at least 1")
     worst_name, worst_swing = measure.worst(swings)
 
     # CALIBRATION
@@ -215,7 +220,7 @@ def figures(waves, vdd, log):
         results[f"{integrator}_code"] = codes[integrator]
     results["handover_lsb"] = max(handover)
     results["dc_devices"] = conversion.transistor_count(log)
-    return results, worst_name
+    return results, worst_name, notes
 
 
 def main():
@@ -226,8 +231,10 @@ def main():
     log = trimsearch.run_deck(corner, "dc", deck(corner, stop))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     waves = measure.read_wrdata(os.path.join(corner.directory, "dc_waves.txt"))
-    results, worst_name = figures(waves, corner.vdd, log)
+    results, worst_name, notes = figures(waves, corner.vdd, log)
     results["dc_cpu_s"] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    for note in notes:
+        print(note)
     print(f"swing is worst in {worst_name}")
     for name, value in results.items():
         print(f"{name} = {value:.4g}")

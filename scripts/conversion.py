@@ -10,6 +10,7 @@ COUNT = PERIOD / 4
 FULL_SCALE = 16e-6
 PULSE = 64e-6 / 3                # I_P, so a DAC1 pulse gives 2 I_P differential
 QUIET = 0.7 * COUNT              # sampling delay into count 0, clear of both clk4x edges
+WINDOW = 0.5e-9                  # averaging window of the branch figures, short against a count
 NOMINAL_GAIN = {"int1": 0.25, "int2": 0.125}
 
 
@@ -107,34 +108,70 @@ def samples_at(time, values, instants):
     return np.interp(instants, time, values)
 
 
+def running_charge(time, current):
+    """Trapezoidal integral of a current from the first time point to every point."""
+    time, current = _waveform(time, current)
+    return np.concatenate(([0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)))
+
+
 def charges_between(time, current, instants):
     """Integral of a current over each interval between successive instants."""
-    time, current = _waveform(time, current)
     instants = np.asarray(instants, dtype=float)
     if instants.size < 2 or np.any(np.diff(instants) <= 0):
         raise MeasureError("charge intervals need at least two increasing instants")
-    cumulative = np.concatenate(([0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)))
-    return np.diff(samples_at(time, cumulative, instants))
+    return np.diff(samples_at(time, running_charge(time, current), instants))
+
+
+def window_means(time, values, instants, width=WINDOW):
+    """Mean of a waveform over a window centred on each instant, cut at the waveform's ends.
+
+    The trapezoidal rule rings from point to point on switching edges, but its integral over each
+    step is still the charge it solved for, so a mean taken from the running integral is free of
+    that ringing where a point value is not.
+    """
+    time, values = _waveform(time, values)
+    instants = np.asarray(instants, dtype=float)
+    if not width > 0:
+        raise MeasureError(f"averaging window of {width:.4g} s is not positive")
+    low = np.clip(instants - width / 2, time[0], time[-1])
+    high = np.clip(instants + width / 2, time[0], time[-1])
+    if np.any(high <= low):
+        raise MeasureError("an averaging window lies outside the waveform")
+    integral = running_charge(time, values)
+    return (np.interp(high, time, integral) - np.interp(low, time, integral)) / (high - low)
 
 
 # INTEGRATOR SWING
 
-def swing_between(time, current_p, current_n, quiescent_p, quiescent_n, start, stop):
-    """Peak |i_op - i_on| over the branch sources' current i_qp + i_qn inside a window.
+def window_points(time, start, stop):
+    time = np.asarray(time, dtype=float)
+    inside = time[(time >= start) & (time <= stop)]
+    if inside.size < 2:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s holds fewer than two points")
+    return inside
+
+
+def off_instants(time, quiescent_p, quiescent_n, start, stop, width=WINDOW):
+    """Time points inside a window at which either branch's averaged source current is not positive."""
+    instants = window_points(time, start, stop)
+    off = (window_means(time, quiescent_p, instants, width) <= 0) | (window_means(time, quiescent_n, instants, width) <= 0)
+    return instants[off]
+
+
+def swing_between(time, current_p, current_n, quiescent_p, quiescent_n, start, stop, width=WINDOW):
+    """Peak |i_op - i_on| over the branch sources' current i_qp + i_qn inside a window, from window means.
 
     The output ammeters read the difference between a branch's source and its signal device,
     which idles near zero, so the quiescent current comes from the ammeters on the sources.
+    A branch whose source is off has left its class-A range, so the swing is then at least 1.
     """
-    time, current_p = _waveform(time, current_p)
-    others = (current_n, quiescent_p, quiescent_n)
-    current_n, quiescent_p, quiescent_n = (_waveform(time, values)[1] for values in others)
-    inside = (time >= start) & (time <= stop)
-    if np.count_nonzero(inside) < 2:
-        raise MeasureError(f"swing window {start:.4g} to {stop:.4g} s holds fewer than two points")
-    quiescent = quiescent_p[inside] + quiescent_n[inside]
-    if np.any(quiescent <= 0):
-        raise MeasureError("branch source current is not positive, so the branch is off")
-    return float(np.max(np.abs(current_p[inside] - current_n[inside]) / quiescent))
+    instants = window_points(time, start, stop)
+    signal = np.abs(window_means(time, current_p, instants, width) - window_means(time, current_n, instants, width))
+    source_p = window_means(time, quiescent_p, instants, width)
+    source_n = window_means(time, quiescent_n, instants, width)
+    on = (source_p > 0) & (source_n > 0)
+    peak = float(np.max(signal[on] / (source_p[on] + source_n[on]))) if np.any(on) else 0.0
+    return peak if np.all(on) else max(peak, 1.0)
 
 
 # POWER

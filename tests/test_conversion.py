@@ -150,25 +150,89 @@ def test_instant_outside_waveform_fails():
         conversion.samples_at(time, np.ones(11), [11e-9])
 
 
+# WINDOW MEANS
+
+def ringing(mean=7e-6, low=-1.2e-6, seed=1, count=400):
+    """Values alternating about a mean on every time point, as the trapezoidal rule rings, on unequal steps."""
+    steps = np.random.default_rng(seed).uniform(20e-12, 200e-12, count)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    values = mean + (mean - low) * (-1.0) ** np.arange(time.size)
+    return time, values
+
+
+def test_window_mean_removes_ringing_on_unequal_steps():
+    time, values = ringing()
+    assert values.min() == pytest.approx(-1.2e-6)
+    instants = np.linspace(1e-9, time[-1] - 1e-9, 37)
+    assert conversion.window_means(time, values, instants) == pytest.approx(np.full(37, 7e-6), rel=1e-9)
+
+
+def test_window_mean_of_a_ramp_is_its_centre():
+    time = np.array([0, 0.1, 0.25, 0.4, 0.75, 0.9, 1.05, 1.3, 1.55, 2.0]) * 1e-9
+    values = 3e-6 + 2e3 * time
+    means = conversion.window_means(time, values, [0.5e-9, 1.3e-9])
+    assert means == pytest.approx(3e-6 + 2e3 * np.array([0.5e-9, 1.3e-9]), rel=1e-9)
+
+
+def test_window_mean_is_cut_at_the_waveform_end():
+    time = np.linspace(0, 2e-9, 21)
+    values = 1e9 * time
+    assert conversion.window_means(time, values, [2e-9], width=0.4e-9)[0] == pytest.approx(1.9)
+
+
+def test_window_outside_the_waveform_fails():
+    time = np.linspace(0, 2e-9, 21)
+    with pytest.raises(MeasureError, match="outside"):
+        conversion.window_means(time, np.ones(21), [3e-9])
+
+
 # SWING
 
 def test_swing_inside_window_only():
-    time = np.linspace(0, 10e-9, 11)
-    current_p = np.zeros(11)
-    current_n = np.zeros(11)
-    current_p[8], current_n[8] = 20e-6, -20e-6
-    current_p[3], current_n[3] = -5e-6, 5e-6
-    quiescent = np.full(11, 40e-6)
-    assert conversion.swing_between(time, current_p, current_n, quiescent, quiescent, 0, 5e-9) == pytest.approx(0.125)
-    assert conversion.swing_between(time, current_p, current_n, quiescent, quiescent, 0, 10e-9) == pytest.approx(0.5)
+    time = np.linspace(0, 20e-9, 201)
+    current_p = np.zeros(201)
+    current_n = np.zeros(201)
+    late = (time >= 14e-9) & (time <= 17e-9)
+    early = (time >= 3e-9) & (time <= 6e-9)
+    current_p[late], current_n[late] = 20e-6, -20e-6
+    current_p[early], current_n[early] = -5e-6, 5e-6
+    quiescent = np.full(201, 40e-6)
+    assert conversion.swing_between(time, current_p, current_n, quiescent, quiescent, 0, 10e-9) == pytest.approx(0.125)
+    assert conversion.swing_between(time, current_p, current_n, quiescent, quiescent, 0, 20e-9) == pytest.approx(0.5)
 
 
 def test_swing_follows_quiescent_current():
     time = np.linspace(0, 10e-9, 11)
     signal = np.full(11, 6e-6)
     quiescent = np.linspace(30e-6, 20e-6, 11)
-    swing = conversion.swing_between(time, signal, -signal, quiescent, quiescent, 0, 10e-9)
-    assert swing == pytest.approx(12e-6 / 40e-6)
+    swing = conversion.swing_between(time, signal, -signal, quiescent, quiescent, 0, 9.5e-9)
+    assert swing == pytest.approx(12e-6 / 42e-6)
+
+
+def test_swing_through_ringing_sources():
+    time, source = ringing()
+    signal = np.full(time.size, 3e-6)
+    assert conversion.swing_between(time, signal, -signal, source, source, 1e-9, 30e-9) == pytest.approx(6 / 14)
+    assert conversion.off_instants(time, source, source, 1e-9, 30e-9).size == 0
+
+
+def test_branch_truly_off_gives_a_swing_of_one():
+    time = np.linspace(0, 20e-9, 401)
+    signal = np.full(401, 2e-6)
+    source_p = np.full(401, 10e-6)
+    source_n = np.where((time > 8e-9) & (time < 11e-9), 0.0, 10e-6)
+    assert conversion.swing_between(time, signal, -signal, source_p, source_n, 0, 20e-9) == 1.0
+    off = conversion.off_instants(time, source_p, source_n, 0, 20e-9)
+    assert off.min() == pytest.approx(8.3e-9, abs=0.06e-9)
+    assert off.max() == pytest.approx(10.7e-9, abs=0.06e-9)
+
+
+def test_swing_beyond_one_with_a_branch_off():
+    time = np.linspace(0, 20e-9, 401)
+    signal = np.where(time > 15e-9, 12e-6, 2e-6)
+    source = np.full(401, 10e-6)
+    source_n = np.where(time < 3e-9, -1e-6, 10e-6)
+    assert conversion.swing_between(time, signal, -signal, source, source_n, 0, 20e-9) == pytest.approx(1.2)
 
 
 @pytest.mark.parametrize("order", [("conversion", "handover"), ("handover", "conversion")])
@@ -182,13 +246,6 @@ def test_empty_swing_window_fails():
     ones = np.ones(11)
     with pytest.raises(MeasureError, match="fewer than two"):
         conversion.swing_between(time, ones, ones, ones, ones, 20e-9, 30e-9)
-
-
-def test_swing_with_branch_off_fails():
-    time = np.linspace(0, 10e-9, 11)
-    ones = np.ones(11)
-    with pytest.raises(MeasureError, match="off"):
-        conversion.swing_between(time, ones, ones, 0 * ones, 0 * ones, 0, 10e-9)
 
 
 # POWER
