@@ -14,7 +14,7 @@ RELEASE = 2e-6
 CAL_ALLOWED = 48      # periods from the reset release to cal_done
 SKIP = 2              # periods after the hand-over left out of the bitstream mean
 CONVERSION = 256
-HANDOVER = 8          # periods after the hand-over checked for swing on their own
+HANDOVER = 8          # periods after the hand-over checked for swing and pb on their own
 INPUT_LEVEL = 0.8     # V, near INT1's integrating nodes
 MAX_STEP = 10e-9      # same edges and codes as 0.5 ns, and the reset hold costs little
 LEVELS = ("ctdsm", "ctdsm_top")
@@ -198,11 +198,24 @@ def figures(waves, vdd, log):
     codes = {integrator: calibration.final_code(waves, vdd, prefix) for integrator, prefix in PREFIX.items()}
     before = untrimmed_gmc(waves, vdd, release)
     after = trimmed_gmc(waves, vdd, done)
+    nominal = {integrator: calibration.nominal_code(before[integrator], conversion.NOMINAL_GAIN[integrator] / PERIOD)
+               for integrator in PREFIX}
+
+    # HAND-OVER
     handover_start = conversion.first_crossing(time, measure.column(waves, "v(xtop.off)"), vdd / 2, True,
                                                after=release)
-    handover = [calibration.handover_error_lsb(time, measure.column(waves, core(name)), codes[integrator],
-                                               handover_start, done)
-                for integrator, names in BRANCHES.items() for name in names[2:]]
+    change = {integrator: max(calibration.handover_change_pct(time, measure.column(waves, core(name)),
+                                                              handover_start, done) for name in names[2:])
+              for integrator, names in BRANCHES.items()}
+    lsb = {integrator: calibration.handover_lsb(change[integrator], nominal[integrator]) for integrator in change}
+
+    # BIAS LINES
+    pb, pc = (measure.column(waves, name) for name in LINES)
+    lines = {
+        "pb_step_mv": calibration.line_move_mv(time, pb, handover_start, done, done + HANDOVER * PERIOD),
+        "pb_move_mv": calibration.line_move_mv(time, pb, release, release, handover_start),
+        "pc_move_mv": calibration.line_move_mv(time, pc, release, release, handover_start),
+    }
 
     results = {
         "dc_error": measure.dc_error(bits, INPUT_FS),
@@ -218,7 +231,12 @@ def figures(waves, vdd, log):
         results[f"{integrator}_gmc_err_pct"] = measure.gmc_error_pct(after[integrator], PERIOD, gain)
         results[f"{integrator}_gmc_err0_pct"] = measure.gmc_error_pct(before[integrator], PERIOD, gain)
         results[f"{integrator}_code"] = codes[integrator]
-    results["handover_lsb"] = max(handover)
+        results[f"{integrator}_nominal_code"] = nominal[integrator]
+        results[f"{integrator}_handover_pct"] = change[integrator]
+        results[f"{integrator}_handover_lsb"] = lsb[integrator]
+    results["handover_pct"] = max(change.values())
+    results["handover_lsb"] = max(lsb.values())
+    results.update(lines)
     results["dc_devices"] = conversion.transistor_count(log)
     return results, worst_name, notes
 

@@ -10,6 +10,7 @@ FIT_LEAST = 12
 HANDOVER_PERIODS = 8
 TRIM_OFFSET = 0.276   # trim law I = (0.276 + 0.00876 code) I_nom, with the half unit as code 0.5
 TRIM_SLOPE = 0.00876
+FIRST_CODE = 128      # the search's first trials, whose pulse gives the untrimmed gm/C
 
 
 def difference(waves, positive, negative):
@@ -81,18 +82,38 @@ def conversion_instants(time, clock, dout, vdd, done):
     return later[:FIT_PERIODS + 1] + QUIET
 
 
-# HAND-OVER
+# NOMINAL CODE
+# Benches share no results, so the code at which gm/C meets its target is estimated from the gm/C that
+# this run measures at code 128 and the trim law. gm is taken to go as the square root of the branch
+# current and C as fixed. That is the strong-inversion law, and it puts gmcrange's own code-128 figures
+# at tt within 0.2 codes of its INT1 search and 1.6 codes of its INT2 search.
 
-def trim_lsb(current, code):
-    """One code's step of a trimmed branch current, from the trim law at the code it carries."""
+def trim_share(code):
+    """Branch current at a code over I_nom, by the trim law."""
     share = TRIM_OFFSET + TRIM_SLOPE * code
-    if not current > 0 or share <= 0:
-        raise MeasureError(f"branch current {current:.4g} A at code {code} is not positive")
-    return TRIM_SLOPE * current / share
+    if not share > 0:
+        raise MeasureError(f"code {code:.4g} gives no branch current by the trim law")
+    return share
 
 
-def handover_error_lsb(time, current, code, start, done, periods=HANDOVER_PERIODS):
-    """Largest change of a branch current after the hand-over, in LSB at its code.
+def lsb_pct(code):
+    """One code's step in percent of the branch current at that code."""
+    return 100.0 * TRIM_SLOPE / trim_share(code)
+
+
+def nominal_code(gmc, target, code=FIRST_CODE):
+    """Code at which gm/C meets its target, from gm/C measured at another code."""
+    if not gmc > 0 or not target > 0:
+        raise MeasureError(f"gm/C of {gmc:.4g} 1/s against a target of {target:.4g} 1/s gives no nominal code")
+    return (trim_share(code) * (target / gmc) ** 2 - TRIM_OFFSET) / TRIM_SLOPE
+
+
+# HAND-OVER
+# The hand-over error is a share of the branch current, since the shared lines move every unit
+# alike, so it is counted in percent and then in LSB at the nominal code, not at the landed one.
+
+def handover_change_pct(time, current, start, done, periods=HANDOVER_PERIODS):
+    """Largest change of a branch current after the hand-over, in percent of its value before.
 
     The reference is the mean over the period before the hand-over starts (the dumped trim units
     switching off), and each of the first conversion periods after cal_done is compared by its mean,
@@ -101,5 +122,20 @@ def handover_error_lsb(time, current, code, start, done, periods=HANDOVER_PERIOD
     if done < start:
         raise MeasureError("cal_done rises before the hand-over starts")
     settled = float(conversion.charges_between(time, current, [start - PERIOD, start])[0] / PERIOD)
+    if not settled > 0:
+        raise MeasureError(f"branch current of {settled:.4g} A before the hand-over is not positive")
     means = conversion.charges_between(time, current, done + PERIOD * np.arange(periods + 1)) / PERIOD
-    return float(np.max(np.abs(means - settled)) / trim_lsb(settled, code))
+    return float(100.0 * np.max(np.abs(means - settled)) / settled)
+
+
+def handover_lsb(change_pct, code):
+    return change_pct / lsb_pct(code)
+
+
+# BIAS LINES
+
+def line_move_mv(time, voltage, reference, start, stop):
+    """Largest move of a line's 0.5 ns mean inside a window from its mean over the period before a reference time."""
+    settled = float(conversion.charges_between(time, voltage, [reference - PERIOD, reference])[0] / PERIOD)
+    means = conversion.window_means(time, voltage, conversion.window_points(time, start, stop))
+    return float(1e3 * np.max(np.abs(means - settled)))

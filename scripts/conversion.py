@@ -154,8 +154,9 @@ def window_points(time, start, stop):
 def off_instants(time, quiescent_p, quiescent_n, start, stop, width=WINDOW):
     """Time points inside a window at which either branch's averaged source current is not positive."""
     instants = window_points(time, start, stop)
-    off = (window_means(time, quiescent_p, instants, width) <= 0) | (window_means(time, quiescent_n, instants, width) <= 0)
-    return instants[off]
+    source_p = window_means(time, quiescent_p, instants, width)
+    source_n = window_means(time, quiescent_n, instants, width)
+    return instants[(source_p <= 0) | (source_n <= 0)]
 
 
 def swing_between(time, current_p, current_n, quiescent_p, quiescent_n, start, stop, width=WINDOW):

@@ -126,14 +126,33 @@ def test_too_few_conversion_periods_fail():
         calibration.conversion_instants(time, clock, dout, 1.8, 10.5 * PERIOD)
 
 
+# NOMINAL CODE
+
+def test_lsb_in_percent_of_the_branch():
+    assert calibration.lsb_pct(66) == pytest.approx(1.026, abs=1e-3)
+    assert calibration.lsb_pct(32) == pytest.approx(1.575, abs=1e-3)
+    assert calibration.lsb_pct(66.5) == pytest.approx(100 * 0.00876 / (0.276 + 0.00876 * 66 + 0.00438))
+
+
+def test_nominal_code_from_gmc_at_code_128():
+    target = 0.25 / PERIOD
+    gmc = target * np.sqrt((0.276 + 0.00876 * 128) / (0.276 + 0.00876 * 66))
+    assert calibration.nominal_code(gmc, target) == pytest.approx(66)
+    assert calibration.nominal_code(target, target) == pytest.approx(128)
+    assert calibration.nominal_code(target / 1.1, target) > 128
+
+
+def test_nominal_code_without_gmc_fails():
+    with pytest.raises(MeasureError, match="no nominal code"):
+        calibration.nominal_code(0.0, 0.25 / PERIOD)
+
+
+def test_code_without_current_fails():
+    with pytest.raises(MeasureError, match="no branch current"):
+        calibration.lsb_pct(-40)
+
+
 # HAND-OVER
-
-def test_trim_lsb_from_the_law():
-    nominal = 38e-6
-    code = 66.5
-    current = (0.276 + 0.00876 * code) * nominal
-    assert calibration.trim_lsb(current, code) == pytest.approx(0.00876 * nominal)
-
 
 def branch_current(settled, steps, spike=0.0):
     """A branch current held until the hand-over at 2 T, a level per period from cal_done at 4 T, and clock spikes."""
@@ -147,43 +166,90 @@ def branch_current(settled, steps, spike=0.0):
     return time, current
 
 
-def test_handover_error_in_lsb():
+def share(code):
+    return 0.276 + 0.00876 * code
+
+
+def test_handover_change_in_percent_and_lsb():
     code = 66
-    nominal = 38e-6
-    settled = (0.276 + 0.00876 * code) * nominal
-    lsb = 0.00876 * nominal
+    settled = share(code) * 38e-6
+    lsb = 0.00876 * 38e-6
     steps = [settled - 0.4 * lsb, settled - 0.1 * lsb] + [settled] * 6
     time, current = branch_current(settled, steps)
-    assert calibration.handover_error_lsb(time, current, code, 2 * PERIOD, 4 * PERIOD) == pytest.approx(0.4, rel=1e-2)
+    change = calibration.handover_change_pct(time, current, 2 * PERIOD, 4 * PERIOD)
+    assert change == pytest.approx(40 * 0.00876 / share(code), rel=1e-2)
+    assert calibration.handover_lsb(change, code) == pytest.approx(0.4, rel=1e-2)
+
+
+def test_handover_is_judged_at_the_nominal_code():
+    landed = 32
+    settled = share(landed) * 38e-6
+    time, current = branch_current(settled, [settled + 0.43 * 0.00876 * 38e-6] * 8)
+    change = calibration.handover_change_pct(time, current, 2 * PERIOD, 4 * PERIOD)
+    assert calibration.handover_lsb(change, landed) == pytest.approx(0.43, rel=1e-2)
+    assert calibration.handover_lsb(change, 66) == pytest.approx(0.43 * share(66) / share(landed), rel=1e-2)
+    assert calibration.handover_lsb(change, 66) == pytest.approx(0.66, abs=0.01)
 
 
 def test_handover_ignores_clock_spikes_and_later_periods():
-    code = 100
-    settled = (0.276 + 0.00876 * code) * 13e-6
+    settled = share(100) * 13e-6
     time, current = branch_current(settled, [settled] * 8, spike=1e-6)
     current[time > 12.5 * PERIOD] = 0.5 * settled
-    assert calibration.handover_error_lsb(time, current, code, 2 * PERIOD, 4 * PERIOD) < 0.01
+    assert calibration.handover_change_pct(time, current, 2 * PERIOD, 4 * PERIOD) < 0.01
 
 
 def test_step_between_the_hand_over_and_cal_done_is_measured():
-    code = 32
-    settled = (0.276 + 0.00876 * code) * 38e-6
-    lsb = 0.00876 * 38e-6
-    time, current = branch_current(settled, [settled - 14 * lsb] * 8)
-    assert calibration.handover_error_lsb(time, current, code, 2 * PERIOD, 4 * PERIOD) == pytest.approx(14, rel=1e-2)
+    settled = share(32) * 38e-6
+    time, current = branch_current(settled, [0.8 * settled] * 8)
+    assert calibration.handover_change_pct(time, current, 2 * PERIOD, 4 * PERIOD) == pytest.approx(20, rel=1e-2)
 
 
 def test_branch_turned_off_at_the_hand_over():
-    code = 40
-    settled = (0.276 + 0.00876 * code) * 13e-6
+    settled = share(40) * 13e-6
     time, current = branch_current(settled, [0.0] + [settled] * 7)
-    error = calibration.handover_error_lsb(time, current, code, 2 * PERIOD, 4 * PERIOD)
-    assert error == pytest.approx((0.276 + 0.00876 * code) / 0.00876, rel=1e-2)
+    change = calibration.handover_change_pct(time, current, 2 * PERIOD, 4 * PERIOD)
+    assert change == pytest.approx(100, rel=1e-2)
+    assert calibration.handover_lsb(change, 40) == pytest.approx(share(40) / 0.00876, rel=1e-2)
 
 
 def test_handover_past_the_waveform_fails():
     time, current = branch_current(20e-6, [20e-6] * 8)
     with pytest.raises(MeasureError):
-        calibration.handover_error_lsb(time, current, 64, 2 * PERIOD, 8 * PERIOD)
+        calibration.handover_change_pct(time, current, 2 * PERIOD, 8 * PERIOD)
     with pytest.raises(MeasureError, match="before the hand-over"):
-        calibration.handover_error_lsb(time, current, 64, 4 * PERIOD, 2 * PERIOD)
+        calibration.handover_change_pct(time, current, 4 * PERIOD, 2 * PERIOD)
+
+
+def test_branch_off_before_the_hand_over_fails():
+    time, current = branch_current(0.0, [20e-6] * 8)
+    with pytest.raises(MeasureError, match="not positive"):
+        calibration.handover_change_pct(time, current, 2 * PERIOD, 4 * PERIOD)
+
+
+# BIAS LINES
+
+def line_after_a_kick(step=-12.7e-3, fall=25e-9, recovery=3.4e-6, ring=0.0):
+    """pb settled at 1 V, kicked at 10 T over a fall time, recovering exponentially, with point-to-point ringing."""
+    steps = np.random.default_rng(3).uniform(0.05e-9, 0.4e-9, 6000)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    kick = 10 * PERIOD
+    elapsed = np.clip(time - kick, 0, None)
+    shape = np.minimum(elapsed / fall, 1.0) * np.exp(-np.clip(elapsed - fall, 0, None) / recovery)
+    return time, 1.0 + step * shape + ring * (-1.0) ** np.arange(time.size), kick
+
+
+def test_line_step_after_the_hand_over():
+    time, line, kick = line_after_a_kick()
+    move = calibration.line_move_mv(time, line, kick, kick, kick + 8 * PERIOD)
+    assert move == pytest.approx(12.7, rel=1e-3)
+
+
+def test_line_move_ignores_point_to_point_ringing():
+    time, line, kick = line_after_a_kick(ring=5e-3)
+    assert calibration.line_move_mv(time, line, kick, kick, kick + 8 * PERIOD) == pytest.approx(12.7, rel=1e-3)
+    assert calibration.line_move_mv(time, line, kick - 1e-9, 2 * PERIOD, kick - 1e-9) == pytest.approx(0, abs=1e-9)
+
+
+def test_line_window_before_its_reference_is_measured_against_it():
+    time, line, kick = line_after_a_kick(step=3e-3)
+    assert calibration.line_move_mv(time, line, 5 * PERIOD, 6 * PERIOD, time[-1]) == pytest.approx(3, rel=1e-2)

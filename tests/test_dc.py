@@ -32,6 +32,6 @@ def test_input_of_int2_adds_every_source():
 
 
 def test_saved_vectors_cover_the_measurements():
-    for name in ("v(inp)", "v(xtop.off)", "v(xtop.xcore.i2n)", "i(v.xtop.xcore.vb2n)", "i(v.xtop.xcore.vd1an)", "v(xtop.t2h)",
+    for name in ("v(inp)", "v(xtop.off)", "v(xtop.xcore.pb)", "v(xtop.xcore.pc)", "v(xtop.xcore.i2n)", "i(v.xtop.xcore.vb2n)", "i(v.xtop.xcore.vd1an)", "v(xtop.t2h)",
                  "@m.xtop.xcore.xint2.xmnon.msky130_fd_pr__nfet_01v8[gm]"):
         assert name in dc_bench.SAVED
