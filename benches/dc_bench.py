@@ -142,18 +142,25 @@ def input_difference(waves, integrator):
     return total
 
 
-def untrimmed_gmc(waves, vdd, release):
+def trial_gmc(waves, vdd, integrator, start, stop):
+    """Code and gm/C of an integrator's last trial pulse between two times."""
     time = measure.column(waves, "time")
-    gmc = {}
+    pulse_input = input_difference(waves, integrator)
+    rise, fall = conversion.pulse_windows(time, pulse_input, start, stop, conversion.PULSE)[-1]
+    before, after = calibration.pulse_instants(rise, fall)
+    nodes = calibration.difference(waves, *NODES[integrator])
+    gm = sum(measure.column(waves, transconductance(integrator, device)) for device in OUTPUT_DEVICES)
+    gmc = calibration.gmc_from_nodes(time, nodes, pulse_input, gm / len(OUTPUT_DEVICES), before, after)
+    return calibration.code_at(waves, vdd, PREFIX[integrator], rise), gmc
+
+
+def untrimmed_gmc(waves, vdd, release):
+    """The last trial at code 128 of each search, before the code's two upper bits first change."""
+    trials = {}
     for integrator, prefix in PREFIX.items():
         change = calibration.first_code_change(waves, vdd, (f"{prefix}b7", f"{prefix}b6"), release)
-        pulse_input = input_difference(waves, integrator)
-        before, after = calibration.trial_window(time, pulse_input, release, change)
-        nodes = calibration.difference(waves, *NODES[integrator])
-        gm = sum(measure.column(waves, transconductance(integrator, device)) for device in OUTPUT_DEVICES)
-        gmc[integrator] = calibration.gmc_from_nodes(time, nodes, pulse_input, gm / len(OUTPUT_DEVICES),
-                                                     before, after)
-    return gmc
+        trials[integrator] = trial_gmc(waves, vdd, integrator, release, change)
+    return trials
 
 
 def trimmed_gmc(waves, vdd, done):
@@ -196,25 +203,30 @@ def figures(waves, vdd, log):
 
     # CALIBRATION
     codes = {integrator: calibration.final_code(waves, vdd, prefix) for integrator, prefix in PREFIX.items()}
-    before = untrimmed_gmc(waves, vdd, release)
+    handover_start = conversion.first_crossing(time, measure.column(waves, "v(xtop.off)"), vdd / 2, True,
+                                               after=release)
+    first_trials = untrimmed_gmc(waves, vdd, release)
+    last_trials = {integrator: trial_gmc(waves, vdd, integrator, release, handover_start) for integrator in PREFIX}
+    before = {integrator: trial[1] for integrator, trial in first_trials.items()}
     after = trimmed_gmc(waves, vdd, done)
-    nominal = {integrator: calibration.nominal_code(before[integrator], conversion.NOMINAL_GAIN[integrator] / PERIOD)
+    nominal = {integrator: calibration.nominal_code(first_trials[integrator], last_trials[integrator],
+                                                    conversion.NOMINAL_GAIN[integrator] / PERIOD)
                for integrator in PREFIX}
 
     # HAND-OVER
-    handover_start = conversion.first_crossing(time, measure.column(waves, "v(xtop.off)"), vdd / 2, True,
-                                               after=release)
     change = {integrator: max(calibration.handover_change_pct(time, measure.column(waves, core(name)),
                                                               handover_start, done) for name in names[2:])
               for integrator, names in BRANCHES.items()}
     lsb = {integrator: calibration.handover_lsb(change[integrator], nominal[integrator]) for integrator in change}
 
     # BIAS LINES
+    # The search window ends half a window before off, so that the off step is not averaged into it.
     pb, pc = (measure.column(waves, name) for name in LINES)
+    search_end = handover_start - conversion.WINDOW / 2
     lines = {
         "pb_step_mv": calibration.line_move_mv(time, pb, handover_start, done, done + HANDOVER * PERIOD),
-        "pb_move_mv": calibration.line_move_mv(time, pb, release, release, handover_start),
-        "pc_move_mv": calibration.line_move_mv(time, pc, release, release, handover_start),
+        "pb_move_mv": calibration.line_move_mv(time, pb, release, release, search_end),
+        "pc_move_mv": calibration.line_move_mv(time, pc, release, release, search_end),
     }
 
     results = {

@@ -10,7 +10,6 @@ FIT_LEAST = 12
 HANDOVER_PERIODS = 8
 TRIM_OFFSET = 0.276   # trim law I = (0.276 + 0.00876 code) I_nom, with the half unit as code 0.5
 TRIM_SLOPE = 0.00876
-FIRST_CODE = 128      # the search's first trials, whose pulse gives the untrimmed gm/C
 
 
 def difference(waves, positive, negative):
@@ -19,11 +18,18 @@ def difference(waves, positive, negative):
 
 # CODES
 
+def code_at(waves, vdd, prefix, instant):
+    """Trim code at an instant, with the half unit as 0.5."""
+    time = measure.column(waves, "time")
+
+    def level(name):
+        return measure.value_at(time, measure.column(waves, f"v(xtop.{prefix}{name})"), instant) > vdd / 2
+
+    return sum(int(level(f"b{bit}")) << bit for bit in range(8)) + 0.5 * int(level("h"))
+
+
 def final_code(waves, vdd, prefix):
-    """Trim code at the end of the run, with the half unit as 0.5."""
-    levels = [measure.column(waves, f"v(xtop.{prefix}b{bit})")[-1] > vdd / 2 for bit in range(8)]
-    half = measure.column(waves, f"v(xtop.{prefix}h)")[-1] > vdd / 2
-    return sum(int(level) << bit for bit, level in enumerate(levels)) + 0.5 * int(half)
+    return code_at(waves, vdd, prefix, measure.column(waves, "time")[-1])
 
 
 def first_code_change(waves, vdd, bits, after):
@@ -44,10 +50,14 @@ def first_code_change(waves, vdd, bits, after):
 # integrating nodes instead: gm/C = gm dV/Q, with dV the node voltage difference across the pulse, Q
 # the input charge and gm that of the output devices, which turn dV into i_op - i_on.
 
+def pulse_instants(rise, fall):
+    """Instants just before and after one input pulse."""
+    return rise - COUNT / 4, fall + QUIET
+
+
 def trial_window(time, input_difference, start, stop):
     """Instants just before and after the last input pulse between two times."""
-    rise, fall = conversion.pulse_windows(time, input_difference, start, stop, conversion.PULSE)[-1]
-    return rise - COUNT / 4, fall + QUIET
+    return pulse_instants(*conversion.pulse_windows(time, input_difference, start, stop, conversion.PULSE)[-1])
 
 
 def gmc_from_nodes(time, node_difference, input_difference, transconductance, before, after):
@@ -83,10 +93,15 @@ def conversion_instants(time, clock, dout, vdd, done):
 
 
 # NOMINAL CODE
-# Benches share no results, so the code at which gm/C meets its target is estimated from the gm/C that
-# this run measures at code 128 and the trim law. gm is taken to go as the square root of the branch
-# current and C as fixed. That is the strong-inversion law, and it puts gmcrange's own code-128 figures
-# at tt within 0.2 codes of its INT1 search and 1.6 codes of its INT2 search.
+# Benches share no results, so the code at which gm/C meets its target is interpolated from two trials
+# of this run's own search: the last at code 128 and the rounding trial at the end, with gm/C taken to go
+# as a power of the branch current by the trim law. Trials after the large code steps are not settled
+# (at ff_cold INT1's trial at code 32, just after 64, read 21% more output gm than the trial at 31.5 with
+# the same source current), so no other trial is used. On the first cut this put INT1 and INT2 at 67.6
+# and 78.8 at tt and 40.0 and 39.8 at ff_cold, against 65.5, 77.0, 36.9 and 35.9 from gmcrange. The
+# rounding trial reads a little low, so the estimate is high and the LSB's share of the branch small,
+# which errs towards a larger handover_lsb. The square law from code 128 alone gave 28.0 and 25.0 at
+# ff_cold, where the devices are in moderate inversion.
 
 def trim_share(code):
     """Branch current at a code over I_nom, by the trim law."""
@@ -101,11 +116,18 @@ def lsb_pct(code):
     return 100.0 * TRIM_SLOPE / trim_share(code)
 
 
-def nominal_code(gmc, target, code=FIRST_CODE):
-    """Code at which gm/C meets its target, from gm/C measured at another code."""
-    if not gmc > 0 or not target > 0:
-        raise MeasureError(f"gm/C of {gmc:.4g} 1/s against a target of {target:.4g} 1/s gives no nominal code")
-    return (trim_share(code) * (target / gmc) ** 2 - TRIM_OFFSET) / TRIM_SLOPE
+def nominal_code(first, last, target):
+    """Code at which gm/C meets its target, from two (code, gm/C) trials, in log gm/C against log current."""
+    (code_a, gmc_a), (code_b, gmc_b) = first, last
+    if not (gmc_a > 0 and gmc_b > 0 and target > 0):
+        raise MeasureError("a trial gm/C or the target is not positive, so no nominal code can be found")
+    if code_a == code_b:
+        raise MeasureError(f"both trials ran at code {code_a:.4g}, so gm/C has no slope against code")
+    current_a, current_b = np.log(trim_share(code_a)), np.log(trim_share(code_b))
+    if gmc_a == gmc_b:
+        raise MeasureError(f"gm/C is equal at codes {code_a:.4g} and {code_b:.4g}, so it has no slope against code")
+    current = current_b + np.log(target / gmc_b) * (current_a - current_b) / np.log(gmc_a / gmc_b)
+    return float((np.exp(current) - TRIM_OFFSET) / TRIM_SLOPE)
 
 
 # HAND-OVER

@@ -35,6 +35,12 @@ def test_first_code_change_after_release():
     assert change == pytest.approx(4.05e-6, abs=0.06e-6)
 
 
+def test_code_at_an_instant():
+    waves = code_waves(0b00111111, 1)
+    assert calibration.code_at(waves, 1.8, "t1", 0.0) == 0
+    assert calibration.code_at(waves, 1.8, "t1", 1.5e-6) == 63.5
+
+
 def test_search_that_never_moves_fails():
     time = np.linspace(0, 10e-6, 101)
     waves = {"time": time, "v(xtop.t1b7)": np.full(101, 1.8), "v(xtop.t1b6)": np.zeros(101)}
@@ -128,23 +134,46 @@ def test_too_few_conversion_periods_fail():
 
 # NOMINAL CODE
 
+def share(code):
+    return 0.276 + 0.00876 * code
+
+
+
 def test_lsb_in_percent_of_the_branch():
     assert calibration.lsb_pct(66) == pytest.approx(1.026, abs=1e-3)
     assert calibration.lsb_pct(32) == pytest.approx(1.575, abs=1e-3)
     assert calibration.lsb_pct(66.5) == pytest.approx(100 * 0.00876 / (0.276 + 0.00876 * 66 + 0.00438))
 
 
-def test_nominal_code_from_gmc_at_code_128():
+def power_law_gmc(code, nominal=66.0, exponent=0.5):
+    """gm/C of a trim whose gm goes as a power of the branch current, meeting its target at a code."""
+    return 0.25 / PERIOD * (share(code) / share(nominal)) ** exponent
+
+
+@pytest.mark.parametrize("exponent", [0.5, 0.63, 0.9])
+def test_nominal_code_between_two_trials(exponent):
     target = 0.25 / PERIOD
-    gmc = target * np.sqrt((0.276 + 0.00876 * 128) / (0.276 + 0.00876 * 66))
-    assert calibration.nominal_code(gmc, target) == pytest.approx(66)
-    assert calibration.nominal_code(target, target) == pytest.approx(128)
-    assert calibration.nominal_code(target / 1.1, target) > 128
+    first = (128, power_law_gmc(128, exponent=exponent))
+    last = (63.5, power_law_gmc(63.5, exponent=exponent))
+    assert calibration.nominal_code(first, last, target) == pytest.approx(66)
 
 
-def test_nominal_code_without_gmc_fails():
-    with pytest.raises(MeasureError, match="no nominal code"):
-        calibration.nominal_code(0.0, 0.25 / PERIOD)
+def test_nominal_code_beyond_both_trials():
+    target = 0.25 / PERIOD
+    first = (128, power_law_gmc(128, nominal=36.9, exponent=0.63))
+    last = (63.5, power_law_gmc(63.5, nominal=36.9, exponent=0.63))
+    assert calibration.nominal_code(first, last, target) == pytest.approx(36.9)
+    assert calibration.nominal_code(last, first, target) == pytest.approx(36.9)
+
+
+def test_nominal_code_without_slope_fails():
+    target = 0.25 / PERIOD
+    with pytest.raises(MeasureError, match="no slope"):
+        calibration.nominal_code((128, 1.2 * target), (128, 1.3 * target), target)
+    with pytest.raises(MeasureError, match="no slope"):
+        calibration.nominal_code((128, 1.2 * target), (64, 1.2 * target), target)
+    with pytest.raises(MeasureError, match="not positive"):
+        calibration.nominal_code((128, 0.0), (64, 1.2 * target), target)
 
 
 def test_code_without_current_fails():
@@ -164,10 +193,6 @@ def branch_current(settled, steps, spike=0.0):
         current[inside] = level
     current[50::100] += spike     # mid-count, on the falling clock edge
     return time, current
-
-
-def share(code):
-    return 0.276 + 0.00876 * code
 
 
 def test_handover_change_in_percent_and_lsb():
