@@ -209,6 +209,7 @@ def figures(waves, vdd, log):
     last_trials = {integrator: trial_gmc(waves, vdd, integrator, release, handover_start) for integrator in PREFIX}
     before = {integrator: trial[1] for integrator, trial in first_trials.items()}
     after = trimmed_gmc(waves, vdd, done)
+    # The hand-over is judged at the nominal code, which the run finds from its own first and last trials.
     nominal = {integrator: calibration.nominal_code(first_trials[integrator], last_trials[integrator],
                                                     conversion.NOMINAL_GAIN[integrator] / PERIOD)
                for integrator in PREFIX}

@@ -97,8 +97,9 @@ def conversion_instants(time, clock, dout, vdd, done):
 # of this run's own search: the last at code 128 and the rounding trial at the end, with gm/C taken to go
 # as a power of the branch current by the trim law. Trials after the large code steps are not settled
 # (at ff_cold INT1's trial at code 32, just after 64, read 21% more output gm than the trial at 31.5 with
-# the same source current), so no other trial is used. On the first cut this put INT1 and INT2 at 67.6
-# and 78.8 at tt and 40.0 and 39.8 at ff_cold, against 65.5, 77.0, 36.9 and 35.9 from gmcrange. The
+# the same source current), so no other trial is used. The dc runs at tt and ff_cold on the schematics
+# put INT1 and INT2 at 67.6 and 78.8 at tt and 40.0 and 39.8 at ff_cold, against 65.5, 77.0, 36.9 and
+# 35.9 from gmcrange's runs at the same corners. The
 # rounding trial reads a little low, so the estimate is high and the LSB's share of the branch small,
 # which errs towards a larger handover_lsb. The square law from code 128 alone gave 28.0 and 25.0 at
 # ff_cold, where the devices are in moderate inversion.
