@@ -14,7 +14,7 @@ RELEASE = 2e-6
 CAL_ALLOWED = 48      # periods from the reset release to cal_done
 SKIP = 2              # periods after the hand-over left out of the bitstream mean
 CONVERSION = 256
-HANDOVER = 8          # periods after the hand-over checked for swing on their own
+HANDOVER = 8          # periods after the hand-over checked for swing and pb on their own
 INPUT_LEVEL = 0.8     # V, near INT1's integrating nodes
 MAX_STEP = 10e-9      # same edges and codes as 0.5 ns, and the reset hold costs little
 LEVELS = ("ctdsm", "ctdsm_top")
@@ -39,7 +39,8 @@ def transconductance(integrator, device):
     return f"@m.xtop.xcore.{INSTANCES[integrator]}.{device}.msky130_fd_pr__nfet_01v8[gm]"
 
 
-SAVED = (["v(clk4x)", "v(rst_n)", "v(cal_done)", "v(xtop.off)", "v(dout)", "i(vsupply)", "i(vsigp)", "i(vsign)"]
+LINES = ("v(xtop.xcore.pb)", "v(xtop.xcore.pc)")
+SAVED = (["v(clk4x)", "v(rst_n)", "v(cal_done)", "v(xtop.off)", "v(dout)", "i(vsupply)", "i(vsigp)", "i(vsign)", *LINES]
          + [node for pair in NODES.values() for node in pair] + [core(name) for name in AMMETERS] + CODE_BITS
          + [transconductance(integrator, device) for integrator in INSTANCES for device in OUTPUT_DEVICES])
 
@@ -141,18 +142,25 @@ def input_difference(waves, integrator):
     return total
 
 
-def untrimmed_gmc(waves, vdd, release):
+def trial_gmc(waves, vdd, integrator, start, stop):
+    """Code and gm/C of an integrator's last trial pulse between two times."""
     time = measure.column(waves, "time")
-    gmc = {}
+    pulse_input = input_difference(waves, integrator)
+    rise, fall = conversion.pulse_windows(time, pulse_input, start, stop, conversion.PULSE)[-1]
+    before, after = calibration.pulse_instants(rise, fall)
+    nodes = calibration.difference(waves, *NODES[integrator])
+    gm = sum(measure.column(waves, transconductance(integrator, device)) for device in OUTPUT_DEVICES)
+    gmc = calibration.gmc_from_nodes(time, nodes, pulse_input, gm / len(OUTPUT_DEVICES), before, after)
+    return calibration.code_at(waves, vdd, PREFIX[integrator], rise), gmc
+
+
+def untrimmed_gmc(waves, vdd, release):
+    """The last trial at code 128 of each search, before the code's two upper bits first change."""
+    trials = {}
     for integrator, prefix in PREFIX.items():
         change = calibration.first_code_change(waves, vdd, (f"{prefix}b7", f"{prefix}b6"), release)
-        pulse_input = input_difference(waves, integrator)
-        before, after = calibration.trial_window(time, pulse_input, release, change)
-        nodes = calibration.difference(waves, *NODES[integrator])
-        gm = sum(measure.column(waves, transconductance(integrator, device)) for device in OUTPUT_DEVICES)
-        gmc[integrator] = calibration.gmc_from_nodes(time, nodes, pulse_input, gm / len(OUTPUT_DEVICES),
-                                                     before, after)
-    return gmc
+        trials[integrator] = trial_gmc(waves, vdd, integrator, release, change)
+    return trials
 
 
 def trimmed_gmc(waves, vdd, done):
@@ -182,21 +190,45 @@ def figures(waves, vdd, log):
 
     # SWING
     swings = {}
+    notes = []
     for integrator, names in BRANCHES.items():
         currents = [measure.column(waves, core(name)) for name in names]
-        swings[f"{integrator}_conversion"] = conversion.swing_between(time, *currents, first, last)
-        swings[f"{integrator}_handover"] = conversion.swing_between(time, *currents, done, done + HANDOVER * PERIOD)
+        for window, start, stop in (("conversion", first, last), ("handover", done, done + HANDOVER * PERIOD)):
+            swings[f"{integrator}_{window}"] = conversion.swing_between(time, *currents, start, stop)
+            off = conversion.off_instants(time, *currents[2:], start, stop)
+            if off.size:
+                notes.append(f"{integrator} branch source is off in the {window} window from {off[0] * 1e6:.4f} us"
+                             f" to {off[-1] * 1e6:.4f} us, so its swing is taken as at least 1")
     worst_name, worst_swing = measure.worst(swings)
 
     # CALIBRATION
     codes = {integrator: calibration.final_code(waves, vdd, prefix) for integrator, prefix in PREFIX.items()}
-    before = untrimmed_gmc(waves, vdd, release)
-    after = trimmed_gmc(waves, vdd, done)
     handover_start = conversion.first_crossing(time, measure.column(waves, "v(xtop.off)"), vdd / 2, True,
                                                after=release)
-    handover = [calibration.handover_error_lsb(time, measure.column(waves, core(name)), codes[integrator],
-                                               handover_start, done)
-                for integrator, names in BRANCHES.items() for name in names[2:]]
+    first_trials = untrimmed_gmc(waves, vdd, release)
+    last_trials = {integrator: trial_gmc(waves, vdd, integrator, release, handover_start) for integrator in PREFIX}
+    before = {integrator: trial[1] for integrator, trial in first_trials.items()}
+    after = trimmed_gmc(waves, vdd, done)
+    # The hand-over is judged at the nominal code, which the run finds from its own first and last trials.
+    nominal = {integrator: calibration.nominal_code(first_trials[integrator], last_trials[integrator],
+                                                    conversion.NOMINAL_GAIN[integrator] / PERIOD)
+               for integrator in PREFIX}
+
+    # HAND-OVER
+    change = {integrator: max(calibration.handover_change_pct(time, measure.column(waves, core(name)),
+                                                              handover_start, done) for name in names[2:])
+              for integrator, names in BRANCHES.items()}
+    lsb = {integrator: calibration.handover_lsb(change[integrator], nominal[integrator]) for integrator in change}
+
+    # BIAS LINES
+    # The search window ends half a window before off, so that the off step is not averaged into it.
+    pb, pc = (measure.column(waves, name) for name in LINES)
+    search_end = handover_start - conversion.WINDOW / 2
+    lines = {
+        "pb_step_mv": calibration.line_move_mv(time, pb, handover_start, done, done + HANDOVER * PERIOD),
+        "pb_move_mv": calibration.line_move_mv(time, pb, release, release, search_end),
+        "pc_move_mv": calibration.line_move_mv(time, pc, release, release, search_end),
+    }
 
     results = {
         "dc_error": measure.dc_error(bits, INPUT_FS),
@@ -212,9 +244,14 @@ def figures(waves, vdd, log):
         results[f"{integrator}_gmc_err_pct"] = measure.gmc_error_pct(after[integrator], PERIOD, gain)
         results[f"{integrator}_gmc_err0_pct"] = measure.gmc_error_pct(before[integrator], PERIOD, gain)
         results[f"{integrator}_code"] = codes[integrator]
-    results["handover_lsb"] = max(handover)
+        results[f"{integrator}_nominal_code"] = nominal[integrator]
+        results[f"{integrator}_handover_pct"] = change[integrator]
+        results[f"{integrator}_handover_lsb"] = lsb[integrator]
+    results["handover_pct"] = max(change.values())
+    results["handover_lsb"] = max(lsb.values())
+    results.update(lines)
     results["dc_devices"] = conversion.transistor_count(log)
-    return results, worst_name
+    return results, worst_name, notes
 
 
 def main():
@@ -225,8 +262,10 @@ def main():
     log = trimsearch.run_deck(corner, "dc", deck(corner, stop))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     waves = measure.read_wrdata(os.path.join(corner.directory, "dc_waves.txt"))
-    results, worst_name = figures(waves, corner.vdd, log)
+    results, worst_name, notes = figures(waves, corner.vdd, log)
     results["dc_cpu_s"] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    for note in notes:
+        print(note)
     print(f"swing is worst in {worst_name}")
     for name, value in results.items():
         print(f"{name} = {value:.4g}")

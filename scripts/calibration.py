@@ -18,11 +18,18 @@ def difference(waves, positive, negative):
 
 # CODES
 
+def code_at(waves, vdd, prefix, instant):
+    """Trim code at an instant, with the half unit as 0.5."""
+    time = measure.column(waves, "time")
+
+    def level(name):
+        return measure.value_at(time, measure.column(waves, f"v(xtop.{prefix}{name})"), instant) > vdd / 2
+
+    return sum(int(level(f"b{bit}")) << bit for bit in range(8)) + 0.5 * int(level("h"))
+
+
 def final_code(waves, vdd, prefix):
-    """Trim code at the end of the run, with the half unit as 0.5."""
-    levels = [measure.column(waves, f"v(xtop.{prefix}b{bit})")[-1] > vdd / 2 for bit in range(8)]
-    half = measure.column(waves, f"v(xtop.{prefix}h)")[-1] > vdd / 2
-    return sum(int(level) << bit for bit, level in enumerate(levels)) + 0.5 * int(half)
+    return code_at(waves, vdd, prefix, measure.column(waves, "time")[-1])
 
 
 def first_code_change(waves, vdd, bits, after):
@@ -43,10 +50,14 @@ def first_code_change(waves, vdd, bits, after):
 # integrating nodes instead: gm/C = gm dV/Q, with dV the node voltage difference across the pulse, Q
 # the input charge and gm that of the output devices, which turn dV into i_op - i_on.
 
+def pulse_instants(rise, fall):
+    """Instants just before and after one input pulse."""
+    return rise - COUNT / 4, fall + QUIET
+
+
 def trial_window(time, input_difference, start, stop):
     """Instants just before and after the last input pulse between two times."""
-    rise, fall = conversion.pulse_windows(time, input_difference, start, stop, conversion.PULSE)[-1]
-    return rise - COUNT / 4, fall + QUIET
+    return pulse_instants(*conversion.pulse_windows(time, input_difference, start, stop, conversion.PULSE)[-1])
 
 
 def gmc_from_nodes(time, node_difference, input_difference, transconductance, before, after):
@@ -81,18 +92,51 @@ def conversion_instants(time, clock, dout, vdd, done):
     return later[:FIT_PERIODS + 1] + QUIET
 
 
-# HAND-OVER
+# NOMINAL CODE
+# Benches share no results, so the code at which gm/C meets its target is interpolated from two trials
+# of this run's own search: the last at code 128 and the rounding trial at the end, with gm/C taken to go
+# as a power of the branch current by the trim law. Trials after the large code steps are not settled
+# (at ff_cold INT1's trial at code 32, just after 64, read 21% more output gm than the trial at 31.5 with
+# the same source current), so no other trial is used. The dc runs at tt and ff_cold on the schematics
+# put INT1 and INT2 at 67.6 and 78.8 at tt and 40.0 and 39.8 at ff_cold, against 65.5, 77.0, 36.9 and
+# 35.9 from gmcrange's runs at the same corners. The
+# rounding trial reads a little low, so the estimate is high and the LSB's share of the branch small,
+# which errs towards a larger handover_lsb. The square law from code 128 alone gave 28.0 and 25.0 at
+# ff_cold, where the devices are in moderate inversion.
 
-def trim_lsb(current, code):
-    """One code's step of a trimmed branch current, from the trim law at the code it carries."""
+def trim_share(code):
+    """Branch current at a code over I_nom, by the trim law."""
     share = TRIM_OFFSET + TRIM_SLOPE * code
-    if not current > 0 or share <= 0:
-        raise MeasureError(f"branch current {current:.4g} A at code {code} is not positive")
-    return TRIM_SLOPE * current / share
+    if not share > 0:
+        raise MeasureError(f"code {code:.4g} gives no branch current by the trim law")
+    return share
 
 
-def handover_error_lsb(time, current, code, start, done, periods=HANDOVER_PERIODS):
-    """Largest change of a branch current after the hand-over, in LSB at its code.
+def lsb_pct(code):
+    """One code's step in percent of the branch current at that code."""
+    return 100.0 * TRIM_SLOPE / trim_share(code)
+
+
+def nominal_code(first, last, target):
+    """Code at which gm/C meets its target, from two (code, gm/C) trials, in log gm/C against log current."""
+    (code_a, gmc_a), (code_b, gmc_b) = first, last
+    if not (gmc_a > 0 and gmc_b > 0 and target > 0):
+        raise MeasureError("a trial gm/C or the target is not positive, so no nominal code can be found")
+    if code_a == code_b:
+        raise MeasureError(f"both trials ran at code {code_a:.4g}, so gm/C has no slope against code")
+    current_a, current_b = np.log(trim_share(code_a)), np.log(trim_share(code_b))
+    if gmc_a == gmc_b:
+        raise MeasureError(f"gm/C is equal at codes {code_a:.4g} and {code_b:.4g}, so it has no slope against code")
+    current = current_b + np.log(target / gmc_b) * (current_a - current_b) / np.log(gmc_a / gmc_b)
+    return float((np.exp(current) - TRIM_OFFSET) / TRIM_SLOPE)
+
+
+# HAND-OVER
+# The hand-over error is a share of the branch current, since the shared lines move every unit
+# alike, so it is counted in percent and then in LSB at the nominal code, not at the landed one.
+
+def handover_change_pct(time, current, start, done, periods=HANDOVER_PERIODS):
+    """Largest change of a branch current after the hand-over, in percent of its value before.
 
     The reference is the mean over the period before the hand-over starts (the dumped trim units
     switching off), and each of the first conversion periods after cal_done is compared by its mean,
@@ -101,5 +145,20 @@ def handover_error_lsb(time, current, code, start, done, periods=HANDOVER_PERIOD
     if done < start:
         raise MeasureError("cal_done rises before the hand-over starts")
     settled = float(conversion.charges_between(time, current, [start - PERIOD, start])[0] / PERIOD)
+    if not settled > 0:
+        raise MeasureError(f"branch current of {settled:.4g} A before the hand-over is not positive")
     means = conversion.charges_between(time, current, done + PERIOD * np.arange(periods + 1)) / PERIOD
-    return float(np.max(np.abs(means - settled)) / trim_lsb(settled, code))
+    return float(100.0 * np.max(np.abs(means - settled)) / settled)
+
+
+def handover_lsb(change_pct, code):
+    return change_pct / lsb_pct(code)
+
+
+# BIAS LINES
+
+def line_move_mv(time, voltage, reference, start, stop):
+    """Largest move of a line's 0.5 ns mean inside a window from its mean over the period before a reference time."""
+    settled = float(conversion.charges_between(time, voltage, [reference - PERIOD, reference])[0] / PERIOD)
+    means = conversion.window_means(time, voltage, conversion.window_points(time, start, stop))
+    return float(1e3 * np.max(np.abs(means - settled)))
