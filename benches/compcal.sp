@@ -4,7 +4,7 @@ comparator calibration decisions and conversion resolve time
 Vsupply vdd 0 {vdd}
 Iref vdd iref 10u
 Rref iref 0 100meg
-Xbias vdd 0 iref pb pc nb nc bias
+Xbias vdd 0 iref pb pc nb nc vdd bias
 
 * CONTROLS THROUGH KIT BUFFERS
 * Calibration cycle of two periods: integ in count 0, latch from count 1 to count 3, store in count 3, DAC1 pulse in
@@ -40,7 +40,7 @@ Xcalbuf cal_in 0 0 vdd vdd cal sky130_fd_sc_hd__buf_2
 Xrefenbuf refen_in 0 0 vdd vdd refen sky130_fd_sc_hd__buf_2
 
 * REFERENCE FROM DAC1, 6 UNITS, WITH ITS DUMP AT A QUARTER-SIZE REPLICA OF INT1'S COMMON MODE
-Xdac vdd 0 cm1 cm1 cm1 cm1 cm1 refd pb pc nb nc 0 0 0 refen vdd dac
+Xdac vdd 0 cm1 cm1 cm1 cm1 cm1 refd pb pc nb nc 0 0 0 refen vdd vdd dac
 Vrefm refd ref 0
 Xr1 r1a pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=19
 Xr1c cm1 pc r1a vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=19

@@ -6,7 +6,7 @@ DAC1 and DAC2 pulse charge, RZ imbalance and count-0 leak
 Vsupply vdd 0 {vdd}
 Iref vdd iref 10u
 Rref iref 0 100meg
-Xbias vdd 0 iref pb pc nb nc bias
+Xbias vdd 0 iref pb pc nb nc vdd bias
 
 * CLOCK AND RESET
 Vclock clk_source 0 pulse(0 {vdd} 20n 100p 100p {tclk/2-100p} {tclk})
@@ -40,7 +40,7 @@ Xdriveup up_gated 0 0 vdd vdd up sky130_fd_sc_hd__buf_2
 Xdrivedn dn_gated 0 0 vdd vdd dn sky130_fd_sc_hd__buf_2
 
 * DACS
-Xdac1 vdd 0 d1p d1n i2p i2n cm1 cm1 pb pc nb nc up dn 0 0 0 dac
+Xdac1 vdd 0 d1p d1n i2p i2n cm1 cm1 pb pc nb nc up dn 0 0 0 vdd dac
 Xdac2 vdd 0 d2p d2n cm2 pb pc nb nc up dn dac2
 V1p d1p i1p 0
 V1n d1n i1n 0

@@ -12,7 +12,7 @@ int1 headroom at the highest trim code and at peak signal
 Vsupply vdd 0 {vdd}
 Iref vdd iref 10u
 Rref iref vdd 100meg
-Xbias vdd 0 iref pb pc nb nc bias
+Xbias vdd 0 iref pb pc nb nc vdd bias
 
 * INT1 AND ITS TRIM
 * All bits and half high until 2 us, then code 191 (10111111), above the code that trims INT1 at ss_hot.

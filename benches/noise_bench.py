@@ -54,7 +54,7 @@ def noise_deck(corner, code):
     lines += trimsearch.block("int1")
     lines += trimsearch.bit_sources(corner, code)
     lines += [
-        "Xdac vdd 0 dacp dacn loadp loadn cm cm pb pc nb nc up dn aux refen refsel dac",
+        "Xdac vdd 0 dacp dacn loadp loadn cm cm pb pc nb nc up dn aux refen refsel vdd dac",
         "Vdp dacp inp 0",
         "Vdn dacn inn 0",
         f"Vup up 0 {corner.vdd}",

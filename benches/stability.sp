@@ -12,7 +12,7 @@ int1 and int2 common-mode loops broken with a Tian probe
 Vsupply vdd 0 {vdd}
 Iref vdd iref 10u
 Rref iref vdd 100meg
-Xbias vdd 0 iref pb pc nb nc bias
+Xbias vdd 0 iref pb pc nb nc vdd bias
 Vhigh hi 0 {vdd}
 
 * INPUT SOURCE

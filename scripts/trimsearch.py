@@ -288,7 +288,7 @@ def block(integrator):
     trim = TRIM_OF[integrator]
     lines = [
         "Iref vdd iref 10u",
-        "Xbias vdd 0 iref pb pc nb nc bias",
+        "Xbias vdd 0 iref pb pc nb nc vdd bias",
         f"Xtrim vdd 0 pb pc sa sb oa ob rp b7 b6 b5 b4 b3 b2 b1 b0 half off {trim}",
         "Vsa sa inp 0",
         "Vsb sb inn 0",

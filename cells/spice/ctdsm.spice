@@ -2,7 +2,7 @@
 + t1b7 t1b6 t1b5 t1b4 t1b3 t1b2 t1b1 t1b0 t1h t2b7 t2b6 t2b5 t2b4 t2b3 t2b2 t2b1 t2b0 t2h
 
 * BIAS
-xbias vdd vss iref pb pc nb nc bias $ one bias cell for every block
+xbias vdd vss iref pb pc nb nc rst_n bias $ one bias cell for every block
 
 * FIRST INTEGRATOR
 * The input pins are INT1's integrating nodes, so the source, the trim and DAC1 all sum there.
@@ -13,7 +13,7 @@ vb1n ob1t ob1 0
 xint1 vdd vss inp inn o1p o1n c1p c1n oa1 ob1 rp1 cm1 cmf1 cmf1 pb pc nb nc rst1 cal1 park1 int1 $ c1 = 1/4
 vd1p d1p inp 0
 vd1n d1n inn 0
-xdac1 vdd vss d1p d1n d1ap d1an cm1 ref pb pc nb nc d1up d1dn aux refen refsel dac $ I_P = 21.3 uA
+xdac1 vdd vss d1p d1n d1ap d1an cm1 ref pb pc nb nc d1up d1dn aux refen refsel rst_n dac $ I_P = 21.3 uA
 
 * SECOND INTEGRATOR
 xtrim2 vdd vss pb pc i2p i2n oa2t ob2t rp2 t2b7 t2b6 t2b5 t2b4 t2b3 t2b2 t2b1 t2b0 t2h off trim2 $ INT2's 13 uA trim

@@ -8,7 +8,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 140 {}
+B 4 -80 -20 80 160 {}
 L 4 -100 0 -80 0 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=vdd dir=inout}
 T {vdd} -75 -5 0 0 0.2 0.2 {}
@@ -30,5 +30,8 @@ T {nb} -75 95 0 0 0.2 0.2 {}
 L 4 -100 120 -80 120 {}
 B 5 -102.5 117.5 -97.5 122.5 {name=nc dir=out}
 T {nc} -75 115 0 0 0.2 0.2 {}
+L 4 -100 140 -80 140 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=rst_n dir=in}
+T {rst_n} -75 135 0 0 0.2 0.2 {}
 T {@symname} -60 -40 0 0 0.3 0.3 {}
-T {@name} -60 150 0 0 0.2 0.2 {}
+T {@name} -60 170 0 0 0.2 0.2 {}

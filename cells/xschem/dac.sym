@@ -8,7 +8,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 340 {}
+B 4 -80 -20 80 360 {}
 L 4 -100 0 -80 0 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=vdd dir=inout}
 T {vdd} -75 -5 0 0 0.2 0.2 {}
@@ -60,5 +60,8 @@ T {refen} -75 295 0 0 0.2 0.2 {}
 L 4 -100 320 -80 320 {}
 B 5 -102.5 317.5 -97.5 322.5 {name=refsel dir=in}
 T {refsel} -75 315 0 0 0.2 0.2 {}
+L 4 -100 340 -80 340 {}
+B 5 -102.5 337.5 -97.5 342.5 {name=rst_n dir=in}
+T {rst_n} -75 335 0 0 0.2 0.2 {}
 T {@symname} -60 -40 0 0 0.3 0.3 {}
-T {@name} -60 350 0 0 0.2 0.2 {}
+T {@name} -60 370 0 0 0.2 0.2 {}
