@@ -54,7 +54,7 @@ Vnunit vdd nud 0
 .control
 set num_threads=1
 save i(vpunit) i(vnunit) i(vload) i(vdac1) i(vdac1s) v(vdd) v(pb) v(pc)
-save v(xbias.nbg) v(xdac1.rst) v(xdac1.pbf) v(xdac1.nlf) v(xdac1.nl)
+save v(xbias.rst) v(xbias.pbxnd) v(xbias.pcxnd) v(xdac1.rst) v(xdac1.pbf) v(xdac1.nlf) v(xdac1.nl)
 save v(xtrim1.pb7) v(xtrim1.pb6) v(xtrim1.pb5) v(xtrim1.pb4) v(xtrim1.pb3) v(xtrim1.pb2) v(xtrim1.pb1) v(xtrim1.pb0) v(xtrim1.pbh) v(xtrim2.pb7) v(xtrim2.pb6) v(xtrim2.pb5) v(xtrim2.pb4) v(xtrim2.pb3) v(xtrim2.pb2) v(xtrim2.pb1) v(xtrim2.pb0) v(xtrim2.pbh)
 
 * CASES
@@ -135,11 +135,23 @@ while case lt cases
     quit 1
   end
 
-  * Every aid must have let go by the end: the boost's sink gates and DAC1's precharge switches are low.
-  let boost_gate = v(xbias.nbg)
+  * Every aid must have let go by the end: the boost's gate lines are isolated, its sinks are cut (their drains
+  * sit at vss, so they carry no current) and DAC1's precharge switches are off.
+  let isolate_gate = v(xbias.rst)
+  let boost_drain = v(xbias.pbxnd)
+  if v(xbias.pcxnd)[last] gt boost_drain[last]
+    let boost_drain = v(xbias.pcxnd)
+  end
   let precharge_gate = v(xdac1.rst)
-  if boost_gate[last] gt 0.05 or precharge_gate[last] gt 0.05
-    echo "case $&case: an aid is still on at the end: boost sink gate $&boost_gate[$&last] V, precharge gate $&precharge_gate[$&last] V"
+  let aid_left = abs(isolate_gate[last])
+  if abs(boost_drain[last]) gt aid_left
+    let aid_left = abs(boost_drain[last])
+  end
+  if abs(precharge_gate[last]) gt aid_left
+    let aid_left = abs(precharge_gate[last])
+  end
+  if aid_left gt 0.05
+    echo "case $&case: an aid is still on at the end, $&aid_left V on a gate or sink drain that should be at vss"
     quit 1
   end
 
@@ -191,7 +203,7 @@ while case lt cases
   let const.line_settles[case] = line_settle
 
   * LET-GO AT THE RELEASE
-  let boost_on = (boost_gate gt 0.05) * (time ge release)
+  let boost_on = (boost_drain gt 0.05) * (time ge release)
   let letgo = (vecmax(boost_on * time) - release) * 1e9
   if letgo gt const.worst_letgo
     let const.worst_letgo = letgo

@@ -217,14 +217,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2000 -670 0 1 {name=l41 sig_type=std_logic lab=pbxns}
+C {devices/lab_pin.sym} 2000 -670 0 1 {name=l41 sig_type=std_logic lab=pbxnd}
 C {devices/lab_pin.sym} 1960 -640 0 0 {name=l42 sig_type=std_logic lab=nbg}
 C {devices/lab_pin.sym} 2000 -610 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2000 -640 0 1 {name=l44 sig_type=std_logic lab=vss}
 T {100 units: 100 uA of boost sink} 2025 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 -640 0 0 {name=MPBXNC
 W=4
-L=0.5
+L=0.15
 nf=1
 mult=25
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -483,16 +483,16 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 110 0 1 {name=l97 sig_type=std_logic lab=pcxns}
+C {devices/lab_pin.sym} 320 110 0 1 {name=l97 sig_type=std_logic lab=pcxnd}
 C {devices/lab_pin.sym} 280 140 0 0 {name=l98 sig_type=std_logic lab=nbg}
 C {devices/lab_pin.sym} 320 170 0 1 {name=l99 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 140 0 1 {name=l100 sig_type=std_logic lab=vss}
 T {20 units: 20 uA of boost sink} 345 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 140 0 0 {name=MPCXNC
-W=1
-L=1
+W=2
+L=0.15
 nf=1
-mult=20
+mult=10
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -773,8 +773,46 @@ C {devices/lab_pin.sym} 1540 660 0 0 {name=l158 sig_type=std_logic lab=released}
 C {devices/lab_pin.sym} 1580 690 0 1 {name=l159 sig_type=std_logic lab=ncg}
 C {devices/lab_pin.sym} 1580 660 0 1 {name=l160 sig_type=std_logic lab=vdd}
 T {1/0.35 low-Vt half of the nc gate} 1605 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1980 660 0 0 {name=MOFFNB
-W=0.42
+C {sky130_fd_pr/nfet_01v8.sym} 1980 660 0 0 {name=MCUTPB
+W=10
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2000 630 0 1 {name=l161 sig_type=std_logic lab=pbxns}
+C {devices/lab_pin.sym} 1960 660 0 0 {name=l162 sig_type=std_logic lab=cut}
+C {devices/lab_pin.sym} 2000 690 0 1 {name=l163 sig_type=std_logic lab=pbxnd}
+C {devices/lab_pin.sym} 2000 660 0 1 {name=l164 sig_type=std_logic lab=vss}
+T {10/0.15 under the cascode: 30 mV at 300 uA leaves the sink saturated} 2025 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 660 0 0 {name=MCUTPC
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2420 630 0 1 {name=l165 sig_type=std_logic lab=pcxns}
+C {devices/lab_pin.sym} 2380 660 0 0 {name=l166 sig_type=std_logic lab=cut}
+C {devices/lab_pin.sym} 2420 690 0 1 {name=l167 sig_type=std_logic lab=pcxnd}
+C {devices/lab_pin.sym} 2420 660 0 1 {name=l168 sig_type=std_logic lab=vss}
+T {2/0.15 under the cascode of the 20 uA sink} 2445 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 920 0 0 {name=MHOLD
+W=1
 L=1
 nf=1
 mult=1
@@ -787,14 +825,33 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2000 630 0 1 {name=l161 sig_type=std_logic lab=nbg}
-C {devices/lab_pin.sym} 1960 660 0 0 {name=l162 sig_type=std_logic lab=released}
-C {devices/lab_pin.sym} 2000 690 0 1 {name=l163 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2000 660 0 1 {name=l164 sig_type=std_logic lab=vss}
-T {0.42/1 weak pull-down: overlaps the gate's open half by one inverter delay} 2025 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 660 0 0 {name=MOFFPB
+C {devices/lab_pin.sym} 320 890 0 1 {name=l169 sig_type=std_logic lab=nbg}
+C {devices/lab_pin.sym} 280 920 0 0 {name=l170 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 320 950 0 1 {name=l171 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 320 920 0 1 {name=l172 sig_type=std_logic lab=vss}
+T {off at V_GS = 0: holds the isolated sink gates near nb over milliseconds} 345 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 920 0 0 {name=MCUTN
 W=0.42
-L=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 740 890 0 1 {name=l173 sig_type=std_logic lab=cut}
+C {devices/lab_pin.sym} 700 920 0 0 {name=l174 sig_type=std_logic lab=released}
+C {devices/lab_pin.sym} 740 950 0 1 {name=l175 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 740 920 0 1 {name=l176 sig_type=std_logic lab=vss}
+T {minimum inverter: the sinks are cut only once every gate is open} 765 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 920 0 0 {name=MCUTP
+W=0.84
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -806,27 +863,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2420 630 0 1 {name=l165 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2380 660 0 0 {name=l166 sig_type=std_logic lab=rst}
-C {devices/lab_pin.sym} 2420 690 0 1 {name=l167 sig_type=std_logic lab=pbg}
-C {devices/lab_pin.sym} 2420 660 0 1 {name=l168 sig_type=std_logic lab=vdd}
-T {0.42/1 weak pull-up, as MOFFNB} 2445 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 920 0 0 {name=MOFFPC
-W=0.42
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 320 890 0 1 {name=l169 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 280 920 0 0 {name=l170 sig_type=std_logic lab=rst}
-C {devices/lab_pin.sym} 320 950 0 1 {name=l171 sig_type=std_logic lab=pcg}
-C {devices/lab_pin.sym} 320 920 0 1 {name=l172 sig_type=std_logic lab=vdd}
-T {0.42/1 weak pull-up, as MOFFNB} 345 960 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1160 890 0 1 {name=l177 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1120 920 0 0 {name=l178 sig_type=std_logic lab=released}
+C {devices/lab_pin.sym} 1160 950 0 1 {name=l179 sig_type=std_logic lab=cut}
+C {devices/lab_pin.sym} 1160 920 0 1 {name=l180 sig_type=std_logic lab=vdd}
+T {0.84 PMOS for even edges} 1185 960 0 0 0.2 0.2 {}
