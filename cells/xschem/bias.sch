@@ -547,7 +547,7 @@ C {devices/lab_pin.sym} 1580 140 0 1 {name=l112 sig_type=std_logic lab=vdd}
 T {five copies of MPCB} 1605 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1980 140 0 0 {name=MRSTN
 W=0.42
-L=0.15
+L=8.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -563,10 +563,10 @@ C {devices/lab_pin.sym} 2000 110 0 1 {name=l113 sig_type=std_logic lab=rst}
 C {devices/lab_pin.sym} 1960 140 0 0 {name=l114 sig_type=std_logic lab=rst_n}
 C {devices/lab_pin.sym} 2000 170 0 1 {name=l115 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2000 140 0 1 {name=l116 sig_type=std_logic lab=vss}
-T {minimum input inverter: rst is high in reset} 2025 180 0 0 0.2 0.2 {}
+T {weak input inverter: rst falls in about 10 ns, so the gates' charge leaves the lines slowly} 2025 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 140 0 0 {name=MRSTP
 W=0.84
-L=0.15
+L=8.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -582,10 +582,10 @@ C {devices/lab_pin.sym} 2420 110 0 1 {name=l117 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2380 140 0 0 {name=l118 sig_type=std_logic lab=rst_n}
 C {devices/lab_pin.sym} 2420 170 0 1 {name=l119 sig_type=std_logic lab=rst}
 C {devices/lab_pin.sym} 2420 140 0 1 {name=l120 sig_type=std_logic lab=vdd}
-T {0.84 PMOS for even edges} 2445 180 0 0 0.2 0.2 {}
+T {weak, as MRSTN} 2445 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=MRELN
 W=0.42
-L=0.15
+L=8.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -601,10 +601,10 @@ C {devices/lab_pin.sym} 320 370 0 1 {name=l121 sig_type=std_logic lab=released}
 C {devices/lab_pin.sym} 280 400 0 0 {name=l122 sig_type=std_logic lab=rst}
 C {devices/lab_pin.sym} 320 430 0 1 {name=l123 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 400 0 1 {name=l124 sig_type=std_logic lab=vss}
-T {minimum inverter: the gates' second phase} 345 440 0 0 0.2 0.2 {}
+T {weak inverter: the gates' low-Vt halves open after the NMOS halves} 345 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 400 0 0 {name=MRELP
 W=0.84
-L=0.15
+L=8.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -620,7 +620,7 @@ C {devices/lab_pin.sym} 740 370 0 1 {name=l125 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 700 400 0 0 {name=l126 sig_type=std_logic lab=rst}
 C {devices/lab_pin.sym} 740 430 0 1 {name=l127 sig_type=std_logic lab=released}
 C {devices/lab_pin.sym} 740 400 0 1 {name=l128 sig_type=std_logic lab=vdd}
-T {0.84 PMOS for even edges} 765 440 0 0 0.2 0.2 {}
+T {weak, as MRELN} 765 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1140 400 0 0 {name=MTPBN
 W=30
 L=0.15

@@ -60,7 +60,7 @@ With `cal` and `park` both low the outputs go to `outp`, `outn`. `cal` and `park
 ## dac and dac2
 
 ```
-.subckt dac vdd vss outp outn auxp auxn dmp ref pb pc nb nc up dn aux refen refsel
+.subckt dac vdd vss outp outn auxp auxn dmp ref pb pc nb nc up dn aux refen refsel rst_n
 .subckt dac2 vdd vss outp outn dmp pb pc nb nc up dn
 ```
 
@@ -74,6 +74,9 @@ The complementary switched-current RZ DAC. A PMOS source and an NMOS sink of I_P
 | `ref` | out | while `refen` is high the reference branch pushes 6 units (`refsel` high) or 3 units (`refsel` low) into the comparator's `ref`; otherwise it is steered into `dmp`, never switched off |
 | `pb`, `pc`, `nb`, `nc` | in | bias lines |
 | `up`, `dn`, `aux`, `refen`, `refsel` | in | controls; `up` and `dn` are never high together |
+| `rst_n` | in | top-level reset (`dac` only); low: the filtered `pb` copy and NMOS line are precharged from `pb` and the local line |
+
+DAC1 runs on filtered local copies of `pb` (`pbf`) and of an NMOS line (`nlf`), each behind a pseudo-resistor whose corner is far below 10 Hz. While `rst_n` is low both are joined to their sources by precharge switches, so at the release they hold the settled lines. The lines are not refreshed until the next reset.
 
 ## comp
 
@@ -100,7 +103,7 @@ In conversion q is high when the current into `inp` exceeds the current into `in
 ## bias
 
 ```
-.subckt bias vdd vss iref pb pc nb nc
+.subckt bias vdd vss iref pb pc nb nc rst_n
 ```
 
 | pin | dir | meaning |
@@ -108,6 +111,11 @@ In conversion q is high when the current into `inp` exceeds the current into `in
 | `iref` | in | 10 uA from the bench, sunk into the cell |
 | `pb`, `pc` | out | PMOS source gate line and cascode gate line |
 | `nb`, `nc` | out | NMOS source gate line and cascode gate line |
+| `rst_n` | in | top-level reset; low: the start-up boost runs |
+
+The `pb` line carries about 330 pF (mostly the trims' bit lines) and its 20-unit diode settles it with about 3.4 us, so a boost runs while `rst_n` is low. It is a 300-unit PMOS diode with a matched 300-unit sink at the same current density, plus a 20 uA diode and sink on `pc`. Its gates sit on lines of their own, joined to `pb`, `pc`, `nb` and `nc` by transmission gates in reset. At the release the gates open first, and only then are the sinks cut under their cascodes, so the channel charge of the cut devices stays on the isolated lines. The equilibrium of `pb` is the same with and without the boost, so the let-go does not move it. In reset the boost draws about 320 uA more.
+
+At a second reset the isolated lines reconnect near their old levels, and the boost carries `pb` back after the trims' bit lines reconnect.
 
 ## Notes for the levels above
 
@@ -116,7 +124,7 @@ The voltages and times below were read from schematic simulations of the block b
 - `comp` expects `refen` high through the whole search. It steers the reference itself, to `calp` around `store` and to `caln` otherwise, which gives the subtraction of 2 i_ref. If `refen` toggles in every window, only one i_ref is subtracted.
 - The first two trials after `cal` rises only settle the comparator's current memories, so the two settle cycles must come before the search.
 - `comp` holds `inp`, `inn` near 0.95 V and `calp`, `caln`, `ref` near 0.78 V. Its conversion input takes 8 uA per side, and its calibration biases are off while `cal` is low. Its `nb` pin is not used yet.
-- DAC1 runs on filtered local copies of `pb` and of an NMOS line, precharged until a timer inside `dac` trips, about 8 to 13 us after `nb` comes up. With the 2 us `rst_n` hold the calibration therefore starts while the lines are still precharged. The step at the trip is tens of microvolts. A much slower supply ramp could trip the timer before the lines settle.
+- `bias` and `dac` take the top-level `rst_n` directly. Block benches that run from the operating point tie it to `vdd`, so the boost and the precharge are off.
 - The precharge switches and the NMOS pseudo-resistor in `dac` have their bodies on `pb` or on the local line, so the layout needs isolated p-wells (deep n-well) for them.
 
 ## Levels above the leaves
