@@ -12,30 +12,20 @@ abridgein [clk4x rst_n cnt0 cnt1 dec] [dclk4x drst_n dcnt0 dcnt1 ddec] ctdsm_cal
 acal [dclk4x drst_n dcnt0 dcnt1 ddec]
 + [dt1b7 dt1b6 dt1b5 dt1b4 dt1b3 dt1b2 dt1b1 dt1b0 dt1h dt2b7 dt2b6 dt2b5 dt2b4 dt2b3 dt2b2 dt2b1 dt2b0 dt2h
 + doff drst1 dcal1 dpark1 drst2 dcal2 dpark2 daux drefen drefsel dcal dpulse dstore_en dinteg_en dcal_done dcal_err] ctdsm_cal_logic
-* RESET LEVELS AT THE OPERATING POINT
-* d_cosim holds every output low in the operating point and applies the logic's reset only after t = 0, so the
-* outputs that reset high would step at t = 0 and kick pb by about 13 mV. While rst_n is low they are forced high,
-* exactly as the logic's asynchronous reset sets them.
-ainvreset drst_n dreset ctdsm_cal_not
-aforcet1b7 [dt1b7 dreset] ft1b7 ctdsm_cal_force
-aforcet2b7 [dt2b7 dreset] ft2b7 ctdsm_cal_force
-aforcerst1 [drst1 dreset] frst1 ctdsm_cal_force
-aforcecal1 [dcal1 dreset] fcal1 ctdsm_cal_force
-aforcerst2 [drst2 dreset] frst2 ctdsm_cal_force
-aforcepark2 [dpark2 dreset] fpark2 ctdsm_cal_force
-aforcerefen [drefen dreset] frefen ctdsm_cal_force
-aforcerefsel [drefsel dreset] frefsel ctdsm_cal_force
-aforcecal [dcal dreset] fcal ctdsm_cal_force
-abridgeout [ft1b7 dt1b6 dt1b5 dt1b4 dt1b3 dt1b2 dt1b1 dt1b0 dt1h ft2b7 dt2b6 dt2b5 dt2b4 dt2b3 dt2b2 dt2b1 dt2b0 dt2h
-+ doff frst1 fcal1 dpark1 frst2 dcal2 fpark2 daux frefen frefsel fcal dpulse dstore_en dinteg_en]
-+ [t1b7 t1b6 t1b5 t1b4 t1b3 t1b2 t1b1 t1b0 t1h t2b7 t2b6 t2b5 t2b4 t2b3 t2b2 t2b1 t2b0 t2h
-+ off rst1 cal1 park1 rst2 cal2 park2 aux refen refsel cal pulse store_en integ_en] ctdsm_cal_out
+* The outputs that reset high (t1b7, t2b7, rst1, cal1, rst2, park2, refen, refsel, cal) leave the wrapper
+* inverted and pass an inverting bridge, so that d_cosim's all-zero outputs in the operating point give the
+* reset levels and nothing steps at t = 0.
+abridgeout [dt1b6 dt1b5 dt1b4 dt1b3 dt1b2 dt1b1 dt1b0 dt1h dt2b6 dt2b5 dt2b4 dt2b3 dt2b2 dt2b1 dt2b0 dt2h
++ doff dpark1 dcal2 daux dpulse dstore_en dinteg_en]
++ [t1b6 t1b5 t1b4 t1b3 t1b2 t1b1 t1b0 t1h t2b6 t2b5 t2b4 t2b3 t2b2 t2b1 t2b0 t2h
++ off park1 cal2 aux pulse store_en integ_en] ctdsm_cal_out
+abridgereset [dt1b7 dt2b7 drst1 dcal1 drst2 dpark2 drefen drefsel dcal]
++ [t1b7 t2b7 rst1 cal1 rst2 park2 refen refsel cal] ctdsm_cal_reset
 abridgeflags [dcal_done dcal_err] [cal_done_bar cal_err_bar] ctdsm_cal_flags
 .model ctdsm_cal_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p)
 .model ctdsm_cal_logic d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/ctdsm_cal.vvp"] delay=350p)
-.model ctdsm_cal_not d_inverter(rise_delay=1p fall_delay=1p)
-.model ctdsm_cal_force d_or(rise_delay=1p fall_delay=1p)
 .model ctdsm_cal_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=150p t_fall=150p)
+.model ctdsm_cal_reset dac_bridge(out_low={vdd} out_high=0 out_undef={vdd/2} t_rise=150p t_fall=150p)
 .model ctdsm_cal_flags dac_bridge(out_low={vdd} out_high=0 out_undef={vdd/2} t_rise=150p t_fall=150p)
 
 * FLAG DRIVERS
