@@ -50,6 +50,9 @@ Each note is a failure met while designing a block, with its cause and fix. Ever
 - **Timers tripped together.** Identical timers in `bias` and `dac` released together, and the DAC froze a disturbed line (DAC1 at 9 to 28 uA instead of 21.3 uA). The DAC's timer now has eight units in series and trips later.
 - **NaN operating point.** A 0.42/20 nfet_01v8 gave a NaN operating point at ss_hot, so the inverters use L = 16 um. A 40/40 MOS capacitor has no model bin either, since L stops at 20 um.
 - **Stacked units run short.** Stacks of three W = 1, L = 4 units carry 0.88 to 0.95 of a third of a unit, varying with the corner, which put DAC1's gain at 0.923. Stacks are used only where a matched stack sets their gate, and the PMOS sources are whole units.
+- **Second reset kicked `nb`.** The boost's isolated sink gates (about 10 pF at 300 units) were pulled to 0 V at the let-go, and when a second reset joined them to `nb` again, which carries about 2 pF and is driven by the 10 uA reference alone, `nb` fell to 0.34 V and the bias started again (5.0 us at tt, `startup`). The sinks are now cut under their cascodes instead, so `nbg` stays near `nb` while isolated.
+- **Let-go kicked `nc`.** Fast reset-inverter edges coupled about 15 mV into the light `nc` line at ff_cold, and the NMOS unit current fell 2.5% for nanoseconds. The reset inverters are now L = 8 um, so the boost's gates move slowly.
+- **Larger boost started later.** A 450- or 600-unit boost made the 1 us ramp slower (3.6 and 7.9 us at tt), because its sink gates on `nb` are charged by the reference's 10 uA alone and `nc` waits for `nb` through `MSTART`.
 
 ## clkgen, ctdsm and ctdsm_top
 
@@ -71,6 +74,9 @@ Each note is a failure met while designing a block, with its cause and fix. Ever
 - **Maximum step.** A 10 ns maximum step gave the same final codes (32 and 64), `cal_cycles` and power as 0.5 ns in a whole `dc` run at tt, with the mean one count away and 12% less CPU time.
 - **Reference vector lost between analyses.** In `compcal` a vector made with `let` after the first `tran` was gone once the second `tran` opened a new plot, so the measured reference is echoed before `alterparam` and `reset`.
 - **Hand-over figure from the wrong instant.** The branch currents change two periods before `cal_done`, when `off` rises, so the hand-over figure is referred to the period before `off` rises, not to `cal_done`.
+- **Bridges stepped at t = 0.** In the operating point d_cosim holds every output at 0, not at the bridges' `out_undef`, and applies the logic's reset only after t = 0, so the outputs that reset high rose at t = 0 and kicked `pb` by 12.4 mV and `pc` by 5.0 mV (a scratch deck of `ctdsm_top` at tt with `rst_n` low). Setting `out_undef` to the reset levels changed nothing. Those nine outputs now leave the d_cosim wrapper inverted and pass a bridge of inverted levels, and `pb` no longer moves at t = 0 (under 1e-9 mV in the same deck).
+- **Swing read on a ringing point.** The swing figure took the peak over raw time points, and at ff_cold the trapezoidal rule made INT2's branch ammeters read -1.2 and +15 uA on alternate points around a true 7 uA after `cal_done`, so the `dc` run stopped with "branch source current is not positive". At tt the same reading set the swing at 0.48 on one 55 ps point at a clock edge. The branch figures now read 0.5 ns means from the trapezoidal integral, a branch truly off gives a swing of at least 1, and the `dc` runs end at tt and ff_cold with swings of 0.39 and 0.49.
+- **Hand-over figure counted at the landed code.** An LSB is 1.58% of INT1's branch at code 32 and 1.03% at code 66, so the figure passed or failed on where the unfinished search landed. It is now printed in percent of the branch as well, and in LSB at the nominal code, which the `dc` run interpolates from its own trial at code 128 and its rounding trial. The square law from code 128 alone was tried first and dropped, because it fell 9 to 11 codes low at ff_cold, where the devices are in moderate inversion.
 
 ## Calibration in the whole circuit
 
