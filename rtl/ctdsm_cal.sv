@@ -1,4 +1,4 @@
-// Start-up gm/C trim of both integrators by a successive-approximation search, run on clk4x.
+// Start-up gm/C trim of both integrators by interleaved successive-approximation searches, run on clk4x.
 `timescale 1ns / 1ps
 
 module ctdsm_cal (
@@ -32,8 +32,7 @@ module ctdsm_cal (
   typedef enum logic [2:0] {
     WAIT,
     SETTLE,
-    SEARCH1,
-    SEARCH2,
+    SEARCH,
     HANDOVER,
     DONE
   } phase_t;
@@ -56,46 +55,49 @@ module ctdsm_cal (
   assign edge0 = sync[1] && ({cnt1, cnt0} == 2'd3);
 
   // SEARCH STEP
+  // The two searches interleave trial by trial, INT1 first, so each
+  // integrator's new code settles through the other's two periods.
   phase_t     phase, phase_next;
   logic       midway;         // pulse period running, its count-2 edge comes next
-  logic       second_settle;
+  logic       second, second_next;  // INT2 on trial
   logic [7:0] trial, trial_next;  // one-hot bit on trial, zero in the rounding trial
   logic [7:0] code, code_next;
   logic       half_next;
   logic       start;
 
-  assign code  = (phase == SEARCH2) ? code2 : code1;
+  assign code  = second ? code2 : code1;
   assign start = edge2 && !midway && (phase != DONE);
 
   always_comb begin
-    phase_next = phase;
-    trial_next = trial;
-    code_next  = code;
-    half_next  = 1'b0;
+    phase_next  = phase;
+    second_next = !second;
+    trial_next  = trial;
+    code_next   = code;
+    half_next   = 1'b0;
 
     case (phase)
-      WAIT:
-        phase_next = SETTLE;
+      WAIT: begin
+        phase_next  = SETTLE;
+        second_next = 1'b0;
+      end
 
-      // Two trials at code 128, whose decisions are dropped, settle the
-      // comparator's current memories before the first real decision
+      // One trial of each integrator at code 128, whose decisions are
+      // dropped, settles the comparator's current memories first
       SETTLE:
-        if (second_settle) begin
-          phase_next = SEARCH1;
+        if (second) begin
+          phase_next = SEARCH;
           trial_next = FIRST_TRIAL;
         end
 
-      SEARCH1, SEARCH2:
+      SEARCH:
         if (trial != 8'd0) begin
-          code_next  = (dec ? code & ~trial : code) | (trial >> 1);
-          half_next  = (trial == 8'h01);
-          trial_next = trial >> 1;
+          code_next = (dec ? code & ~trial : code) | (trial >> 1);
+          half_next = (trial == 8'h01);
+          if (second) trial_next = trial >> 1;
         end else begin
           // Rounding trial: still low with the half unit in, so round up
-          code_next  = (dec || code == 8'hff) ? code : code + 8'd1;
-          trial_next = FIRST_TRIAL;
-          if (phase == SEARCH1) phase_next = SEARCH2;
-          else                  phase_next = HANDOVER;
+          code_next = (dec || code == 8'hff) ? code : code + 8'd1;
+          if (second) phase_next = HANDOVER;
         end
 
       HANDOVER:
@@ -108,7 +110,7 @@ module ctdsm_cal (
   // SEQUENCER
   logic trimming2, calibrating, trialling;
 
-  assign trimming2   = (phase_next == SEARCH2) || (phase_next == HANDOVER);
+  assign trimming2   = trialling ? second_next : (phase_next == HANDOVER);
   assign calibrating = (phase_next != DONE);
   assign trialling   = calibrating && (phase_next != HANDOVER);
 
@@ -116,7 +118,7 @@ module ctdsm_cal (
     if (!rst_n) begin
       phase        <= WAIT;
       midway       <= 1'b0;
-      second_settle <= 1'b0;
+      second       <= 1'b0;
       trial        <= FIRST_TRIAL;
       code1        <= FIRST_TRIAL;
       half1        <= 1'b0;
@@ -143,14 +145,14 @@ module ctdsm_cal (
       if (start) begin
         phase  <= phase_next;
         trial  <= trial_next;
+        second <= second_next;
         midway <= calibrating;
-        if (phase == SETTLE) second_settle <= 1'b1;
 
-        if (phase == SEARCH1) begin
+        if (phase == SEARCH && !second) begin
           code1 <= code_next;
           half1 <= half_next;
         end
-        if (phase == SEARCH2) begin
+        if (phase == SEARCH && second) begin
           code2 <= code_next;
           half2 <= half_next;
         end
@@ -178,8 +180,8 @@ module ctdsm_cal (
 
       // Count-0 edge of the pulse period: release the integrator on trial
       if (edge0 && pulse) begin
-        if (phase == SEARCH2) rst2 <= 1'b0;
-        else                  rst1 <= 1'b0;
+        if (second) rst2 <= 1'b0;
+        else        rst1 <= 1'b0;
       end
 
       // Count-2 edge after the pulse: hold window

@@ -61,8 +61,28 @@ MUTANTS = {
         "dec ? code : code + 8'd1",
     ),
     "one settle trial": (
-        "if (phase == SETTLE) second_settle <= 1'b1;",
-        "second_settle <= 1'b1;",
+        "phase_next  = SETTLE;\n        second_next = 1'b0;",
+        "phase_next  = SETTLE;\n        second_next = 1'b1;",
+    ),
+    "trial bit moves on after INT1's decision": (
+        "if (second) trial_next = trial >> 1;",
+        "trial_next = trial >> 1;",
+    ),
+    "INT2's code moves at INT1's decision": (
+        "if (phase == SEARCH && second) begin",
+        "if (phase == SEARCH) begin",
+    ),
+    "steering lags the trial": (
+        "trialling ? second_next :",
+        "trialling ? second :",
+    ),
+    "INT1 released in INT2's trials": (
+        "else        rst1 <= 1'b0;",
+        "rst1 <= 1'b0;",
+    ),
+    "reference off in INT2's trials": (
+        "refen  <= calibrating;",
+        "refen  <= calibrating && !trimming2;",
     ),
 }
 

@@ -7,6 +7,7 @@ module tb_ctdsm_cal;
   localparam real RESOLVE = 2.0;        // comparator, latch to decision
   localparam real LATCH_HOLD = 0.3;     // decision kept after the latch falls
   localparam real MAX_CYCLES = 48.0;
+  localparam real MIN_SETTLE = 2.25 * PERIOD;  // code steady before its store opens
   localparam int  TRIALS = 20;          // two settle trials and 2 x 9 search trials
   localparam int  DONE_EDGE = 4 * 2 * (TRIALS + 1);  // clk4x edges from the first trial
 
@@ -96,11 +97,16 @@ module tb_ctdsm_cal;
   // EXPECTED SEARCH
   // gm/C goes as 0.276 + 0.00876 code + 0.00438 half, and the target puts
   // nominal gm/C at a real code, so a trial decides high when code + half/2
-  // lies above it.
+  // lies above it. The trials alternate INT1, INT2 from the two settle
+  // trials on, and an integrator's code moves only after its own decision.
   real ideal [1:2];
   logic [7:0] trial_code [TRIALS];
   logic       trial_half [TRIALS];
   int         trial_target [TRIALS];
+  logic [7:0] applied_code1 [TRIALS];
+  logic       applied_half1 [TRIALS];
+  logic [7:0] applied_code2 [TRIALS];
+  logic       applied_half2 [TRIALS];
   logic [7:0] final_code [1:2];
   logic       expected_err;
 
@@ -112,32 +118,47 @@ module tb_ctdsm_cal;
     return gm_over_c(code, half) > 0.276 + 0.00876 * ideal[target];
   endfunction
 
+  // Nearest code to the target, saturated at both ends
+  function automatic int nearest(input real target_code);
+    int rounded = $rtoi($floor(target_code + 0.5));
+    return rounded < 0 ? 0 : (rounded > 255 ? 255 : rounded);
+  endfunction
+
   task automatic plan_search();
-    int index = 0;
-    for (int settle = 0; settle < 2; settle++) begin
-      trial_code[index] = 8'd128;
-      trial_half[index] = 1'b0;
-      trial_target[index] = 1;
-      index++;
-    end
-    for (int target = 1; target <= 2; target++) begin
-      logic [7:0] code;
-      code = 8'd0;
-      for (int bit_index = 7; bit_index >= 0; bit_index--) begin
-        code[bit_index] = 1'b1;
-        trial_code[index] = code;
-        trial_half[index] = 1'b0;
+    logic [7:0] code [1:2];
+    logic       half [1:2];
+    int         index = 0;
+
+    code[1] = 8'd128;
+    code[2] = 8'd128;
+    half[1] = 1'b0;
+    half[2] = 1'b0;
+
+    // step -1 settles, steps 0 to 7 decide bits 7 to 0, step 8 rounds
+    for (int step = -1; step <= 8; step++)
+      for (int target = 1; target <= 2; target++) begin
+        trial_code[index] = code[target];
+        trial_half[index] = half[target];
         trial_target[index] = target;
+        applied_code1[index] = code[1];
+        applied_half1[index] = half[1];
+        applied_code2[index] = code[2];
+        applied_half2[index] = half[2];
         index++;
-        if (above(target, code, 1'b0)) code[bit_index] = 1'b0;
+
+        if (step >= 0 && step < 8) begin
+          if (above(target, code[target], 1'b0)) code[target][7 - step] = 1'b0;
+          if (step < 7) code[target][6 - step] = 1'b1;
+          else          half[target] = 1'b1;
+        end else if (step == 8) begin
+          if (!above(target, code[target], 1'b1) && code[target] != 8'd255)
+            code[target] = code[target] + 8'd1;
+          half[target] = 1'b0;
+        end
       end
-      trial_code[index] = code;
-      trial_half[index] = 1'b1;
-      trial_target[index] = target;
-      index++;
-      if (!above(target, code, 1'b1) && code != 8'd255) code = code + 8'd1;
-      final_code[target] = code;
-    end
+
+    final_code[1] = code[1];
+    final_code[2] = code[2];
     expected_err = final_code[1] == 8'd0 || final_code[1] == 8'd255
                 || final_code[2] == 8'd0 || final_code[2] == 8'd255;
   endtask
@@ -148,8 +169,6 @@ module tb_ctdsm_cal;
     int  trial = edge2 / 2;
     bit  hold = edge2 % 2;        // second period of the trial: hold window ahead
     bit  released = hold || (e % 4 >= 2);
-    logic [7:0] c1, c2;
-    logic h1, h2;
 
     if (e >= DONE_EDGE)
       return pack(final_code[1], 1'b0, final_code[2], 1'b0, 1'b1, 1'b0, 1'b0, 0,
@@ -159,18 +178,8 @@ module tb_ctdsm_cal;
       return pack(final_code[1], 1'b0, final_code[2], 1'b0, 1'b1, 1'b1, 1'b1, 2,
                   1'b0, 1'b0, 1'b0, 1'b0, 1'b0);
 
-    if (trial_target[trial] == 1) begin
-      c1 = trial_code[trial];
-      h1 = trial_half[trial];
-      c2 = 8'd128;
-      h2 = 1'b0;
-    end else begin
-      c1 = final_code[1];
-      h1 = 1'b0;
-      c2 = trial_code[trial];
-      h2 = trial_half[trial];
-    end
-    return pack(c1, h1, c2, h2, 1'b0,
+    return pack(applied_code1[trial], applied_half1[trial], applied_code2[trial], applied_half2[trial],
+                1'b0,
                 trial_target[trial] == 1 ? !released : 1'b1,
                 trial_target[trial] == 2 ? !released : 1'b1,
                 trial_target[trial], !hold, !hold, hold, 1'b0, 1'b0);
@@ -183,6 +192,40 @@ module tb_ctdsm_cal;
   int  first_trial_edge = -1;
   int  edges = 0;
   real first_trial_time;
+  logic [WIDTH-1:0] previous;
+
+  // EDGE RULES
+  // Each output may move only at the edges named for it, checked apart from
+  // the trace so that a slip is reported by the rule it breaks.
+  localparam logic [15:0] COUNT2_ONLY = 16'b1011_0111_0111_1111;  // all but rst1, rst2, refen
+  localparam logic [15:0] RST1 = 16'h4000, RST2 = 16'h0800, REFEN = 16'h0080;
+
+  task automatic edge_rules(input int e);
+    logic [15:0] moved, rose, fell;
+    int  ending = e / 8 - 1;  // trial whose decision period ends at this edge
+    bit  count2 = (seen == 2'd1);
+    bit  count0 = (seen == 2'd3);
+    bit  decision_end = count2 && e % 8 == 0 && ending >= 0 && ending < TRIALS;
+    bit  done_edge = count2 && e == DONE_EDGE;
+    bit  pulse_release = count0 && e % 8 == 2 && e / 8 < TRIALS;
+
+    moved = outputs[15:0] ^ previous[15:0];
+    rose = moved & outputs[15:0];
+    fell = moved & previous[15:0];
+
+    check(outputs[33:25] === previous[33:25] || (decision_end && trial_target[ending] == 1),
+          "INT1's code moved off the end of its own decision period");
+    check(outputs[24:16] === previous[24:16] || (decision_end && trial_target[ending] == 2),
+          "INT2's code moved off the end of its own decision period");
+    check((moved & COUNT2_ONLY) == 16'd0 || count2,
+          $sformatf("controls %b moved off a count-2 edge", moved & COUNT2_ONLY));
+    check((rose & (RST1 | RST2)) == 16'd0 || count2, "a reset rose off a count-2 edge");
+    check((fell & RST1) == 16'd0 || done_edge || (pulse_release && trial_target[e / 8] == 1),
+          "rst1 fell off the count-0 edge of INT1's pulse period");
+    check((fell & RST2) == 16'd0 || done_edge || (pulse_release && trial_target[e / 8] == 2),
+          "rst2 fell off the count-0 edge of INT2's pulse period");
+    check((moved & REFEN) == 16'd0 || done_edge, "refen moved before the hand-over ended");
+  endtask
 
   always @(outputs)
     if (running)
@@ -198,10 +241,13 @@ module tb_ctdsm_cal;
       end
       if (first_trial_edge < 0)
         compare(RESET_OUTPUTS, "before the first trial");
-      else
+      else begin
         compare(expected_after(edges - first_trial_edge),
                 $sformatf("edge %0d of the search", edges - first_trial_edge));
+        edge_rules(edges - first_trial_edge);
+      end
     end
+    previous = outputs;
     edges++;
   end
 
@@ -229,6 +275,16 @@ module tb_ctdsm_cal;
     return (which == 1) ? rst1 : rst2;
   endfunction
 
+  function automatic logic park_of(input int which);
+    return (which == 1) ? park1 : park2;
+  endfunction
+
+  // last move of each trim code, for the settling time before a store
+  real trim_moved [1:2];
+
+  always @(code1 or half1) trim_moved[1] = $realtime;
+  always @(code2 or half2) trim_moved[2] = $realtime;
+
   always @(posedge clk4x) begin
     logic [1:0] shown;
     shown = {cnt1, cnt0};
@@ -241,6 +297,11 @@ module tb_ctdsm_cal;
         check(target != 0 && !(cal1 && cal2), "store with no integrator on trial");
         if (target != 0) begin
           check(reset_of(target) === 1'b1, "store while the integrator runs");
+          check(reset_of(3 - target) === 1'b1 && park_of(3 - target) === 1'b1
+                && park_of(target) === 1'b0, "store with the other integrator not parked in reset");
+          check($realtime - trim_moved[target] >= MIN_SETTLE,
+                $sformatf("INT%0d's code moved only %0.1f ns before its store", target,
+                          $realtime - trim_moved[target]));
           measured = trim_of(target);
           truth = above(target, measured[8:1], measured[0]);
           dec <= ~truth;
@@ -258,6 +319,7 @@ module tb_ctdsm_cal;
       if (shown == 2'd0 && cal && pulse) begin
         check(measure == STORED, "pulse without a stored reset current");
         check(target != 0 && reset_of(target) === 1'b0, "pulse into an integrator in reset");
+        check(target != 0 && reset_of(3 - target) === 1'b1, "pulse with the other integrator released");
         check(target != 0 && trim_of(target) === measured, "code moved between store and pulse");
         measure = (measure == STORED) ? PULSED : IDLE;
       end
@@ -266,6 +328,7 @@ module tb_ctdsm_cal;
       if (shown == 2'd3 && cal && integ_en) begin
         check(measure == PULSED, "integration without a pulse");
         check(target != 0 && reset_of(target) === 1'b0, "integration with the integrator in reset");
+        check(target != 0 && reset_of(3 - target) === 1'b1, "integration with the other integrator released");
         check(target != 0 && trim_of(target) === measured, "code moved during the pulse");
         measure = (measure == PULSED) ? INTEGRATED : IDLE;
       end
@@ -306,6 +369,8 @@ module tb_ctdsm_cal;
     #(release_offset);
     rst_n = 1'b1;
     release_time = $realtime;
+    trim_moved[1] = -1.0e9;
+    trim_moved[2] = -1.0e9;
     measure = IDLE;
     decisions = 0;
     stores = 0;
@@ -332,6 +397,8 @@ module tb_ctdsm_cal;
           "first trial later than two periods after the release");
     check(code1 === final_code[1], $sformatf("code1 %0d, expected %0d", code1, final_code[1]));
     check(code2 === final_code[2], $sformatf("code2 %0d, expected %0d", code2, final_code[2]));
+    check(code1 == nearest(ideal1) && code2 == nearest(ideal2),
+          $sformatf("codes %0d and %0d, nearest %0d and %0d", code1, code2, nearest(ideal1), nearest(ideal2)));
     check(cal_err === expected_err, $sformatf("cal_err %b, expected %b", cal_err, expected_err));
     check(decisions == TRIALS, $sformatf("%0d decisions, expected %0d", decisions, TRIALS));
     check(stores == TRIALS, $sformatf("%0d stores, expected %0d", stores, TRIALS));
@@ -348,14 +415,16 @@ module tb_ctdsm_cal;
                  trial_target[index], trial_code[index], trial_half[index]);
   endtask
 
-  // Reset pulled in the middle of INT1's search and of INT2's search
-  task automatic abort_case(input real periods);
+  // Reset pulled in the middle of a trial of the given integrator
+  task automatic abort_case(input real periods, input int on_trial);
     ideal[1] = 77.3;
     ideal[2] = 150.6;
     plan_search();
     hold_reset(2.0);
     rst_n = 1'b1;
     #(periods * PERIOD);
+    check(on_trial == 1 ? (cal1 === 1'b1 && cal2 === 1'b0) : (cal1 === 1'b0 && cal2 === 1'b1),
+          $sformatf("INT%0d not on trial %0.1f periods into the search", on_trial, periods));
     rst_n = 1'b0;
     #(0.5);
     compare(RESET_OUTPUTS, $sformatf("reset %0.1f periods into the search", periods));
@@ -379,8 +448,8 @@ module tb_ctdsm_cal;
     run_case(254.7, 0.3, 38.0);
     run_case(255.2, 100.2, 18.6);
 
-    abort_case(12.0);
-    abort_case(30.0);
+    abort_case(12.0, 2);
+    abort_case(30.0, 1);
     run_case(77.3, 150.6, 5.0);
 
     $display("SUMMARY %s: %0d checks, %0d failures", failures == 0 ? "PASS" : "FAIL", checks, failures);
