@@ -183,7 +183,7 @@ C {devices/lab_pin.sym} 1160 -670 0 1 {name=l33 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1120 -640 0 0 {name=l34 sig_type=std_logic lab=pbg}
 C {devices/lab_pin.sym} 1160 -610 0 1 {name=l35 sig_type=std_logic lab=pbxs}
 C {devices/lab_pin.sym} 1160 -640 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {100 units on their own gate line: six times the diode's gm in reset} 1185 -600 0 0 0.2 0.2 {}
+T {300 units on their own gate line: 16 times the diode's gm in reset} 1185 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 -640 0 0 {name=MPBXC
 W=0.7
 L=0.35
@@ -221,7 +221,7 @@ C {devices/lab_pin.sym} 2000 -670 0 1 {name=l41 sig_type=std_logic lab=pbxnd}
 C {devices/lab_pin.sym} 1960 -640 0 0 {name=l42 sig_type=std_logic lab=nbg}
 C {devices/lab_pin.sym} 2000 -610 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2000 -640 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {100 units: 100 uA of boost sink} 2025 -600 0 0 0.2 0.2 {}
+T {300 units: 300 uA of boost sink} 2025 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 -640 0 0 {name=MPBXNC
 W=4
 L=0.15
@@ -622,7 +622,7 @@ C {devices/lab_pin.sym} 740 430 0 1 {name=l127 sig_type=std_logic lab=released}
 C {devices/lab_pin.sym} 740 400 0 1 {name=l128 sig_type=std_logic lab=vdd}
 T {weak, as MRELN} 765 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1140 400 0 0 {name=MTPBN
-W=30
+W=90
 L=0.15
 nf=1
 mult=1
@@ -639,9 +639,9 @@ C {devices/lab_pin.sym} 1160 370 0 1 {name=l129 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 1120 400 0 0 {name=l130 sig_type=std_logic lab=rst}
 C {devices/lab_pin.sym} 1160 430 0 1 {name=l131 sig_type=std_logic lab=pbg}
 C {devices/lab_pin.sym} 1160 400 0 1 {name=l132 sig_type=std_logic lab=vss}
-T {10/0.15: well under the boost diode's 1/gm at ss_cold} 1185 440 0 0 0.2 0.2 {}
+T {90/0.15: well under the boost diode's 1/gm, since the whole line settles through it} 1185 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 400 0 0 {name=MTPBP
-W=30
+W=90
 L=0.35
 nf=1
 mult=1
@@ -658,9 +658,9 @@ C {devices/lab_pin.sym} 1580 370 0 1 {name=l133 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 1540 400 0 0 {name=l134 sig_type=std_logic lab=released}
 C {devices/lab_pin.sym} 1580 430 0 1 {name=l135 sig_type=std_logic lab=pbg}
 C {devices/lab_pin.sym} 1580 400 0 1 {name=l136 sig_type=std_logic lab=vdd}
-T {10/0.35 low-Vt: carries the boost at ff_hot, pb near 1.4 V} 1605 440 0 0 0.2 0.2 {}
+T {90/0.35 low-Vt: carries the boost at ff_hot, pb near 1.4 V} 1605 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1980 400 0 0 {name=MTPCN
-W=4
+W=12
 L=0.15
 nf=1
 mult=1
@@ -677,9 +677,9 @@ C {devices/lab_pin.sym} 2000 370 0 1 {name=l137 sig_type=std_logic lab=pc}
 C {devices/lab_pin.sym} 1960 400 0 0 {name=l138 sig_type=std_logic lab=rst}
 C {devices/lab_pin.sym} 2000 430 0 1 {name=l139 sig_type=std_logic lab=pcg}
 C {devices/lab_pin.sym} 2000 400 0 1 {name=l140 sig_type=std_logic lab=vss}
-T {4/0.15: under the pc boost diode's 1/gm} 2025 440 0 0 0.2 0.2 {}
+T {12/0.15: under the pc boost diode's 1/gm} 2025 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 400 0 0 {name=MTPCP
-W=4
+W=12
 L=0.35
 nf=1
 mult=1
@@ -696,7 +696,7 @@ C {devices/lab_pin.sym} 2420 370 0 1 {name=l141 sig_type=std_logic lab=pc}
 C {devices/lab_pin.sym} 2380 400 0 0 {name=l142 sig_type=std_logic lab=released}
 C {devices/lab_pin.sym} 2420 430 0 1 {name=l143 sig_type=std_logic lab=pcg}
 C {devices/lab_pin.sym} 2420 400 0 1 {name=l144 sig_type=std_logic lab=vdd}
-T {4/0.35 low-Vt half of the pc gate} 2445 440 0 0 0.2 0.2 {}
+T {12/0.35 low-Vt half of the pc gate} 2445 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 660 0 0 {name=MTNBN
 W=4
 L=0.15
@@ -715,7 +715,7 @@ C {devices/lab_pin.sym} 320 630 0 1 {name=l145 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 280 660 0 0 {name=l146 sig_type=std_logic lab=rst}
 C {devices/lab_pin.sym} 320 690 0 1 {name=l147 sig_type=std_logic lab=nbg}
 C {devices/lab_pin.sym} 320 660 0 1 {name=l148 sig_type=std_logic lab=vss}
-T {1/0.15: charges only the sinks' gates} 345 700 0 0 0.2 0.2 {}
+T {4/0.15: charges only the sinks' gates} 345 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 660 0 0 {name=MTNBP
 W=4
 L=0.35
@@ -734,7 +734,7 @@ C {devices/lab_pin.sym} 740 630 0 1 {name=l149 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 700 660 0 0 {name=l150 sig_type=std_logic lab=released}
 C {devices/lab_pin.sym} 740 690 0 1 {name=l151 sig_type=std_logic lab=nbg}
 C {devices/lab_pin.sym} 740 660 0 1 {name=l152 sig_type=std_logic lab=vdd}
-T {1/0.35 low-Vt half of the nb gate} 765 700 0 0 0.2 0.2 {}
+T {4/0.35 low-Vt half of the nb gate} 765 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1140 660 0 0 {name=MTNCN
 W=4
 L=0.15
@@ -753,7 +753,7 @@ C {devices/lab_pin.sym} 1160 630 0 1 {name=l153 sig_type=std_logic lab=nc}
 C {devices/lab_pin.sym} 1120 660 0 0 {name=l154 sig_type=std_logic lab=rst}
 C {devices/lab_pin.sym} 1160 690 0 1 {name=l155 sig_type=std_logic lab=ncg}
 C {devices/lab_pin.sym} 1160 660 0 1 {name=l156 sig_type=std_logic lab=vss}
-T {1/0.15: charges only the cascodes' gates} 1185 700 0 0 0.2 0.2 {}
+T {4/0.15: charges only the cascodes' gates} 1185 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 660 0 0 {name=MTNCP
 W=4
 L=0.35
@@ -772,7 +772,7 @@ C {devices/lab_pin.sym} 1580 630 0 1 {name=l157 sig_type=std_logic lab=nc}
 C {devices/lab_pin.sym} 1540 660 0 0 {name=l158 sig_type=std_logic lab=released}
 C {devices/lab_pin.sym} 1580 690 0 1 {name=l159 sig_type=std_logic lab=ncg}
 C {devices/lab_pin.sym} 1580 660 0 1 {name=l160 sig_type=std_logic lab=vdd}
-T {1/0.35 low-Vt half of the nc gate} 1605 700 0 0 0.2 0.2 {}
+T {4/0.35 low-Vt half of the nc gate} 1605 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1980 660 0 0 {name=MCUTPB
 W=10
 L=0.15
