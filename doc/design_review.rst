@@ -281,3 +281,43 @@ Each finding of the plan's design review is a row below, with the bench or row t
      - moderate
      - ``dc`` synthesises the logic itself, and prints final codes while ``gmcrange`` prints the nominal codes.
      - ``dc`` prints ``int1_code`` and ``int2_code`` (64 and 64 at tt) and ``gmcrange`` the nominal codes (65.5 and 77.0 at tt); the logic's power from Yosys and OpenSTA in ``dc`` is not built yet
+   * - 55
+     - The comparator's calibration bias, cut at its sources at ``cal_done`` with its gates on ``pb``, takes about 0.9 pC from ``pb``.
+     - serious
+     - No switched group hangs on ``pb``: the bias sits on a gate line of its own behind a transmission gate.
+     - ``comp`` isolates the line before it is pulled up and its sources are cut. ``dc`` prints ``pb_step_mv``: 0.42 mV at tt, 0.15 at ff_cold, 0.27 at ss_hot against 12.9 before. ``handover_error`` reads 0.61, 0.49 and 0.73 LSB there, so it stays pending (``switched groups on pc``)
+   * - 56
+     - The swing figure reads the trapezoidal rule's point-to-point ringing and stops the ``dc`` run at ff_cold.
+     - serious
+     - Branch figures from currents averaged by their trapezoidal integral over about 0.5 ns; a branch off gives a swing of at least 1.
+     - ``tests/test_conversion.py`` (ringing on unequal steps, a branch truly off); the ``dc`` run at ff_cold now ends with every figure (swing 0.45)
+   * - 57
+     - ``pb`` is disturbed at t = 0 by the bridges and drifts through the search.
+     - serious
+     - The ``dc`` run starts from the logic's reset levels; the aids run from the reset; ``dc`` prints the moves of ``pb`` and ``pc``.
+     - the wrapper's reset-high outputs pass an inverting bridge, and ``pb`` no longer steps at t = 0 (scratch deck of ``ctdsm_top`` at tt); ``pb_move_mv`` 0.48 mV at tt, ``pc_move_mv`` 13.6 mV, which stays open under ``switched groups on pc``
+   * - 58
+     - The planted trim fault stops the ``gmcrange`` search at four corners and patches ``trim.sch``, which is to be drawn.
+     - moderate
+     - The slip is remade on ``trim2`` with a figure at every corner.
+     - ``trim2_dump_cascode_drain``, caught by ``trim2_step_up`` at every corner (14.5 to 19.3 LSB, ``gmcrange`` on a patched copy); the old fault stays in and stands pending
+   * - 59
+     - Start-up timers run out partway up a slow ramp, and a second reset returns about 40 pC to ``pb`` with no aid running.
+     - serious
+     - Aids run from the reset and let go by steering or isolation; ``startup`` runs three ramps and a second reset and prints DAC1's line less ``pb``.
+     - ``startup`` with 1, 10 and 100 us ramps and a second reset: ``bias_startup`` met at tt, ss_cold and ff_cold, missed at ss_hot (2.003 us) and ff_hot (4.19 us), pending; ``dac1_line_hold`` 1.57 mV at tt
+   * - 60
+     - The hand-over figure in LSB at the landed code passes or fails on where the search lands.
+     - serious
+     - Printed in percent of the branch and judged at the corner's nominal code.
+     - ``dc`` prints ``handover_pct`` and ``handover_lsb`` at the nominal code, which it interpolates from its own trials at code 128 and at rounding (``int1_nominal_code`` 67.95 at tt against ``gmcrange``'s 65.5)
+   * - 61
+     - ``xmu`` has no baseline at ff_cold and adds loss to the lossless integrator.
+     - moderate
+     - Not used; trapezoidal means instead.
+     - as finding 56; no bench sets ``xmu``
+   * - 62
+     - The rule of finding 55 misses gate lines switched onto a shared line, ``nb`` and ``nc``, and the bias boost's branch.
+     - serious
+     - Every shared line, every switched gate line; isolate or steer, never cut.
+     - the bias boost's gates sit on isolated lines and its sinks are cut under their cascodes; the trims' steering cascodes still switch their gates onto ``pc`` (12 to 14 mV), so the sweep stands pending as ``switched groups on pc``

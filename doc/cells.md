@@ -113,7 +113,7 @@ In conversion q is high when the current into `inp` exceeds the current into `in
 | `nb`, `nc` | out | NMOS source gate line and cascode gate line |
 | `rst_n` | in | top-level reset; low: the start-up boost runs |
 
-The `pb` line carries about 330 pF (mostly the trims' bit lines) and its 20-unit diode settles it with about 3.4 us, so a boost runs while `rst_n` is low. It is a 300-unit PMOS diode with a matched 300-unit sink at the same current density, plus a 20 uA diode and sink on `pc`. Its gates sit on lines of their own, joined to `pb`, `pc`, `nb` and `nc` by transmission gates in reset. At the release the gates open first, and only then are the sinks cut under their cascodes, so the channel charge of the cut devices stays on the isolated lines. The equilibrium of `pb` is the same with and without the boost, so the let-go does not move it. In reset the boost draws about 320 uA more.
+The `pb` line carries about 330 pF (mostly the trims' bit lines; tt, from an AC run at the operating point) and its 20-unit diode settles it with about 3.4 us (a scratch copy of the `dc` deck at tt), so a boost runs while `rst_n` is low. It is a 300-unit PMOS diode with a matched 300-unit sink at the same current density, plus a 20 uA diode and sink on `pc`. Its gates sit on lines of their own, joined to `pb`, `pc`, `nb` and `nc` by transmission gates in reset. At the release the gates open first, and only then are the sinks cut under their cascodes, so the channel charge of the cut devices stays on the isolated lines. The boost's level of `pb` is not exactly the diode's own: in the `startup` bench it sits 2.2 mV above it at ss_hot and 7.5 mV below it at ff_hot on the 10 us ramp, so `pb` relaxes over microseconds after the let-go there. In reset the boost draws about 320 uA more.
 
 At a second reset the isolated lines reconnect near their old levels, and the boost carries `pb` back after the trims' bit lines reconnect.
 

@@ -52,6 +52,8 @@ Each note is a failure met while designing a block, with its cause and fix. Ever
 - **Stacked units run short.** Stacks of three W = 1, L = 4 units carry 0.88 to 0.95 of a third of a unit, varying with the corner, which put DAC1's gain at 0.923. Stacks are used only where a matched stack sets their gate, and the PMOS sources are whole units.
 - **Second reset kicked `nb`.** The boost's isolated sink gates (about 10 pF at 300 units) were pulled to 0 V at the let-go, and when a second reset joined them to `nb` again, which carries about 2 pF and is driven by the 10 uA reference alone, `nb` fell to 0.34 V and the bias started again (5.0 us at tt, `startup`). The sinks are now cut under their cascodes instead, so `nbg` stays near `nb` while isolated.
 - **Let-go kicked `nc`.** Fast reset-inverter edges coupled about 15 mV into the light `nc` line at ff_cold, and the NMOS unit current fell 2.5% for nanoseconds. The reset inverters are now L = 8 um, so the boost's gates move slowly.
+- **Bias lines behind series resistance.** After the second reset `pb` settled with about 0.5 us at tt, because each trim bit line and the boost's gate line settle through the resistance of their transmission gates (about 640 ohm against about 330 pF for the boost, and narrow gates at the 0.74 V `pb` of ss_hot), not through the boost's gm. The bit lines' off gates are now wider in proportion to their line loads and the boost gate on `pb` went from 30 to 90 um, so the second reset settles in 1.58 us at tt and 2.00 us at ss_hot against 3.10 and 6.99 before (`startup`).
+- **Boost level differs from the diode's (not fixed).** With the wider boost gate `pb` in reset sits 2.2 mV above the diode's own level at ss_hot and 7.5 mV below it at ff_hot (10 us ramp), which the narrow gate had partly hidden, so `pb` relaxes over microseconds after the let-go and `bias_startup` reads 4.19 us at ff_hot. Three sizings of the `pc` boost, a low-Vt start-up device, matched sink cascodes and two other gate widths were tried in scratch copies of the `startup` deck and each left ss_hot or ff_hot over 2 us (2.00 to 6.08 us). The cause of the offset is not isolated yet.
 - **Larger boost started later.** A 450- or 600-unit boost made the 1 us ramp slower (3.6 and 7.9 us at tt), because its sink gates on `nb` are charged by the reference's 10 uA alone and `nc` waits for `nb` through `MSTART`.
 
 ## clkgen, ctdsm and ctdsm_top
@@ -81,6 +83,8 @@ Each note is a failure met while designing a block, with its cause and fix. Ever
 ## Calibration in the whole circuit
 
 - **Decisions after large code steps (not fixed).** In the first cut's `cal` bench at tt the INT1 search ended at code 32 and INT2's at 64, where the `gmcrange` bench puts nominal gm/C near 66 and 77, so gm/C is 34% and 21% low after calibration. A scratch deck of `ctdsm` that ran trials at fixed codes showed the cause. A code step moves the trim currents within a count, but the integrating nodes' common mode follows with a time constant of 41 to 53 ns (about 27 pF of node gate capacitance against 0.54 mS). The first trial after a step of 16 codes or more then runs on an unsettled integrator. Its output common-mode current drifts by 5 to 25 uA between `store` and `integ`, which overloads the comparator's current memories (their gates cut off, `calp` and `caln` rise to 1.5 V and the reference branch loses 1.1 uA of its 4 uA), and the decision reads "above". Repeated trials at one code decide correctly. The fix belongs in the leaves: a calibration input in `comp` that rejects a common-mode step of about 25 uA between store and integration (and a `compcal` case with such a step), and a way for the integrators' node common mode to follow a code step. Giving the nodes four to five time constants per trial would need about 100 cycles against the 48 allowed. With the transistor `clkgen` and the resized trims the `dc` run ends at codes 64 and 64 at tt (gm/C -0.1% and -9.6%) and at 32 and 64 at ff_hot (-23.7% and -6.8%), so the searches still land on the wrong side of a large step.
+- **Decisions after large code steps (partly fixed).** The searches now interleave, INT1's trial k, then INT2's, so each new code has about 2.75 periods (107 ns) to settle before its store ends, where the sequential order left it about one count. With the interleaved logic the `dc` run at tt ends at codes 64 and 77 (gm/C -0.14% and -2.4%) against 64 and 64 (-0.1% and -9.6%) before, with `cal_cycles` still 43.33. INT1's trial at code 64 still decides "above" against a nominal code near 65.5, and the parking clamps, common-mode boosts and balanced comparator input are not built yet.
+- **Comparator bias took charge from `pb` at `cal_done`.** Its calibration bias (about 850 um^2 of PMOS gate on `pb`) was cut at its sources when `cal` fell, and `pb` fell 12.7 mV. The bias now sits on a gate line of its own behind a transmission gate, which is opened before the line is pulled to vdd and the sources are cut. The largest move of `pb` over the first eight conversion periods fell from 12.9 to 0.42 mV at tt, and the hand-over from 3.93 to 0.61 LSB at the nominal code (`dc`, tt, sequential search). What remains is mostly INT2's, while `pc` still moves 12 to 14 mV during the search from the trims' steering cascodes.
 - **Reset residue (not fixed).** INT1's differential reset settles with a time constant of about 5.5 ns, because the reset switch was sized for C1 alone and the node gate capacitance is about 2.3 times C1. The stored current is then 0.25 to 0.4 uA above the zero state, 3 to 5% of the 8 uA step, and held codes decide 3 to 8% high. A reset switch about three times wider would bring the time constant near 2 ns.
 - **Hand-over step (partly fixed).** Switching the dumped trim units off at their cascodes moved `pb` by 42 mV, cut INT1's branch current from 41.6 to 33.6 uA and turned INT2's output branch off at ff_hot. Each bit's source gate line is now isolated from `pb` by a transmission gate before it is pulled to vdd, `pb` moves 0.22 mV, and the `dc` run at ff_hot passes the hand-over. The branch currents still rise by about 3.4% once the loop closes and settle over several microseconds to about 0.6% above their calibration values (3.55 LSB at tt, 4.39 LSB at ff_hot against 0.5), because `pb` dips by about 10 mV as the loop closes and recovers over microseconds (a scratch copy of the `dc` deck at tt with the bias lines saved). What takes the charge from `pb` there, the integrators' release or DAC2's first pulses on the shared line, is not found yet.
 - **Branch off as the loop closes at ff_cold.** In the clean-clone CI run the dc runs at ff_cold (nominal and sample 2) stopped at `cal_done`, where INT1's output-branch source current fell from 20.4 to 12.0 uA and INT2's from 7.4 to -1.2 uA for an instant. This is the same dip of `pb` as the loop closes, deepest where the trimmed bias is least, and it is not fixed yet.
