@@ -39,32 +39,32 @@ The whole modulator is built at schematic level and converts at every corner: th
 
 ## Results
 
-All figures come from schematic simulations (no layout is drawn yet), without mismatch, from `signoff sim signoff/ctdsm.toml BENCH --corner C --samples 0` runs of the bench named, at the corners named. The `dc` figures at ff_cold and ss_hot, and at tt where marked sequential, ran the sequential search with every other part of this landing; the tt gm/C figures ran the interleaved search. A figure marked CI run comes from the clean-clone CI run of commit a185086, which ran every corner and the mismatch samples on the cells before this landing.
+All figures come from schematic simulations (no layout is drawn yet). Unless a bench and corner are named, they come from the clean-clone CI run of commit 1dd8a1b, which ran every bench at every corner and the `dc` bench also in three mismatch samples a corner; a figure with a bench and corner named comes from a `signoff sim signoff/ctdsm.toml BENCH --corner C --samples 0` run of that bench without mismatch.
 
 | row | limit | figure | status |
 |---|---|---|---|
 | `int1_cmfb_phase_margin`, `int2_cmfb_phase_margin` | at least 45 deg | 101.3 and 93.6 deg at tt (`stability`) | met at tt |
-| `bias_startup` | at most 2 us | worst of 1, 10 and 100 us ramps and a second reset: 1.66 us at tt, 1.79 at ss_cold, 1.63 at ff_cold, 2.003 at ss_hot, 4.19 at ff_hot (`startup`) | missed at ss_hot and ff_hot, pending |
-| `trim_line_settle` (plan) | at most 2 us | 1.34 us at tt, 1.73 at ss_hot, 2.13 at ff_hot (`startup`) | missed at ff_hot, pending |
+| `bias_startup` | at most 2 us | worst of 1, 10 and 100 us ramps and a second reset: 4.21 us at ff_hot, 2.003 at ss_hot, 1.64 to 1.79 at the other corners (`startup`) | missed at ss_hot and ff_hot, pending |
+| `trim_line_settle` (plan) | at most 2 us | 2.13 us at ff_hot, 1.32 to 1.73 at the other corners (`startup`) | missed at ff_hot, pending |
 | `noise_snr` (estimate) | at least 72 dB | 76.75 dB at ff_hot, 76.98 at ss_hot, 78.13 at tt, 78.38 at ss_cold, 79.3 at ff_cold (`noise`) | met |
 | `int1_trim_code`, `int2_trim_code` | codes 16 to 239 | INT1 65.5, 55.5, 72.0, 105.8, 36.9 and INT2 77.0, 71.6, 73.1, 150.6, 35.9 at tt, ss_cold, ff_hot, ss_hot, ff_cold (`gmcrange`) | met |
 | `int1_trim_span`, `int2_trim_span` | at least 2.385 | 2.469 and 2.576 the least, at ss_hot and ff_hot (`gmcrange`) | met |
 | `trim_step_down`, `trim_step_up`, `trim2_step_down`, `trim2_step_up` (plan) | within 0.5 LSB | -0.29 LSB (INT1) and -0.43 LSB (INT2, step up at ss_hot) the largest (`gmcrange`); the planted `trim2_dump_cascode_drain` reads 14.5 to 19.3 LSB on `trim2_step_up` at every corner, while the older `trim_replica_dump_cascode_gate` stops the bench and stays pending | met |
-| `dac1_gain`, `dac2_gain`, `dac_rz_imbalance`, `dac_leak` | see the limits | 1.0004, 0.9992, 0.0036%, 0.091% at tt (`dacpulse`) | met at tt |
-| `comp_cal_high`, `comp_cal_low` | decides right at ±1% of the measured reference | right at every corner (`compcal`) | met |
-| `comp_resolve` | at most 3 ns | 1.98 ns at ss_cold (`compcal`) | met |
+| `dac1_gain`, `dac2_gain`, `dac_rz_imbalance`, `dac_leak` | see the limits | gains 0.971 and 0.984 at ff_hot and within 1% at the other corners (`dacpulse`) | gains missed at ff_hot, pending |
+| `comp_cal_high`, `comp_cal_low` | decides right at ±1% of the measured reference | right at tt, ss_cold, ss_hot and ff_cold; no value at ff_hot, where the conversion case decides wrong (`compcal`) | pending |
+| `comp_resolve` | at most 3 ns | 1.69 ns at ss_cold; no value at ff_hot (`compcal`) | pending |
 | `int1_headroom` | at least 50 mV | 51.7 mV at ss_hot, 83.8 mV at ss_cold (`headroom`) | met |
 | `clk_drive_delay` (plan) | at most 1.5 ns | 0.29 ns at ss_cold, 0.21 ns at tt (`core`) | met |
-| `function_typical`, `function_corners` | within 0.02 FS | 0 at tt, ff_cold and ss_hot (`dc`) | met where run |
-| `dc_error` (3 mismatch samples a corner) | within 0.02 FS | at most 0.0156 in the 14 samples that ended in the CI run; the ff_cold run now ends (0 without mismatch) | to be read in the next CI run |
-| `dc_swing` | at most 0.5 | 0.32 at tt, 0.45 at ff_cold, 0.17 at ss_hot (`dc`, 0.5 ns means); 1.255 in ss_cold sample 1 of the CI run, on raw points | pending |
-| `cal_cycles` | at most 48 | 43.33 at tt, ff_cold and ss_hot (`dc`) | met where run |
-| `int1_gmc_error`, `int2_gmc_error` | within 4% | interleaved at tt: -0.14% and -2.4% (codes 64 and 77); sequential: +32.9% and +10.7% at ss_hot (codes 240 and 224), -5.9% and -8.5% at ff_cold (codes 32 and 32) (`dc`) | missed, pending |
-| `int1_gmc_error_untrimmed`, `int2_gmc_error_untrimmed` (reported) | none | +29.3% and +22.8% at tt, +64.0% and +68.4% at ff_cold, +7.9% and -4.9% at ss_hot (`dc`); +28.8% and +22.1% at tt by the step method (`gmcrange`) | reported |
-| `handover_error` (plan) | at most 0.5 LSB at the nominal code | 0.61 LSB at tt, 0.49 at ff_cold, 0.73 at ss_hot (`dc`, sequential search), against 3.93 and 4.06 at tt and ff_cold before the comparator's bias was isolated | missed at tt and ss_hot, pending |
-| `device_count` (plan) | at most 1150 | 1071 (`dc`) | met |
-| `pb_handover_step`, `pb_search_move`, `pc_search_move` (reported) | none | `pb` 0.42, 0.15, 0.27 mV over the first eight periods and 0.48, 0.52, 0.84 mV over the search, `pc` 13.6, 11.9, 5.0 mV over the search, at tt, ff_cold, ss_hot (`dc`) | reported |
-| `dc_cpu` (reported) | none | 955 CPU s at tt, 960 at ss_hot, 1159 at ff_cold (`dc`, three runs started together) | reported |
+| `function_typical`, `function_corners` | within 0.02 FS | 0 at every corner without mismatch (`dc`) | met |
+| `dc_error` (3 mismatch samples a corner) | within 0.02 FS | at most 0.0156 FS in the 15 samples | met |
+| `dc_swing` | at most 0.5 | 0.5436 in ff_cold sample 3, 0.17 to 0.46 in every other run (0.5 ns means) | missed, pending |
+| `cal_cycles` | at most 48 | 43.33 in every run | met |
+| `int1_gmc_error`, `int2_gmc_error` | within 4% | interleaved searches: INT1 -1.5%, -5.7%, +6.1%, +2.9% and INT2 -2.3%, -4.1%, -5.0%, -6.6% at tt, ff_hot, ss_cold, ss_hot without mismatch; INT1 -6.9% to +11.2% and INT2 -6.1% to +4.9% over the samples | missed, pending |
+| `int1_gmc_error_untrimmed`, `int2_gmc_error_untrimmed` (reported) | none | INT1 +7.0% to +64.2% and INT2 -6.2% to +67.4% over the corners and samples; +28.8% and +22.1% at tt by the step method (`gmcrange`) | reported |
+| `handover_error` (plan) | at most 0.5 LSB at the nominal code | 0.70 LSB at tt, 0.50 at ff_hot, 0.94 at ss_cold, 1.07 at ss_hot, 0.43 at ff_cold, against 3.9 to 4.1 LSB before the comparator's bias was isolated | missed, pending |
+| `device_count` (plan) | at most 1150 | 1071 in every run | met |
+| `pb_handover_step`, `pb_search_move`, `pc_search_move` (reported) | none | `pb` 0.27 to 1.21 mV over the first eight periods and 0.36 to 2.93 mV over the search, `pc` 8.4 to 14.0 mV over the search (`dc`) | reported |
+| `dc_cpu` (reported) | none | 1107 to 1283 CPU s for the tt samples; the whole CI run took 68 minutes of wall time on 8 cores | reported |
 | `power` | at most 1.2 mW with the logic | 0.887 mW at tt, transistors only (`dc`) | pending until the logic's power is added |
 | model and logic rows | see `signoff/ctdsm.limits.toml` | not run | not built, pending |
 

@@ -54,6 +54,8 @@ Each note is a failure met while designing a block, with its cause and fix. Ever
 - **Let-go kicked `nc`.** Fast reset-inverter edges coupled about 15 mV into the light `nc` line at ff_cold, and the NMOS unit current fell 2.5% for nanoseconds. The reset inverters are now L = 8 um, so the boost's gates move slowly.
 - **Bias lines behind series resistance.** After the second reset `pb` settled with about 0.5 us at tt, because each trim bit line and the boost's gate line settle through the resistance of their transmission gates (about 640 ohm against about 330 pF for the boost, and narrow gates at the 0.74 V `pb` of ss_hot), not through the boost's gm. The bit lines' off gates are now wider in proportion to their line loads and the boost gate on `pb` went from 30 to 90 um, so the second reset settles in 1.58 us at tt and 2.00 us at ss_hot against 3.10 and 6.99 before (`startup`).
 - **Boost level differs from the diode's (not fixed).** With the wider boost gate `pb` in reset sits 2.2 mV above the diode's own level at ss_hot and 7.5 mV below it at ff_hot (10 us ramp), which the narrow gate had partly hidden, so `pb` relaxes over microseconds after the let-go and `bias_startup` reads 4.19 us at ff_hot. Three sizings of the `pc` boost, a low-Vt start-up device, matched sink cascodes and two other gate widths were tried in scratch copies of the `startup` deck and each left ss_hot or ff_hot over 2 us (2.00 to 6.08 us). The cause of the offset is not isolated yet.
+- **Wrong conversion decision at ff_hot (not fixed).** Once `pb` stopped dipping as `cal` falls, `compcal` at ff_hot decided its small conversion inputs the wrong way and gave no figure (clean-clone CI run of 1dd8a1b). Two causes were found in scratch copies of the bench: in conversion the clamp held `calp` and `caln` near 1.45 V, so the idle calibration pair was half on, and the input devices' drain kick outweighed a 1 mV input. The old comparator does the same at ff_hot with `pb` held steady by 2 nF, so the dip had hidden it. A repair (clamp and memory cascodes off in conversion, two 1.5 x 1.5 um MIM capacitors against the kick) met `compcal` at tt, ss_cold and ff_hot in block runs, but it has not been through the `dc` runs and is not in the cell yet.
+- **DAC gains low at ff_hot (not diagnosed).** Since the bias boost and DAC1's precharge moved onto `rst_n`, `dacpulse` reads DAC1's gain 0.971 and DAC2's 0.984 at ff_hot, with every other corner within 1% (clean-clone CI run of 1dd8a1b). DAC2 did not change, so the bias lines at ff_hot are the first suspect.
 - **Larger boost started later.** A 450- or 600-unit boost made the 1 us ramp slower (3.6 and 7.9 us at tt), because its sink gates on `nb` are charged by the reference's 10 uA alone and `nc` waits for `nb` through `MSTART`.
 
 ## clkgen, ctdsm and ctdsm_top
