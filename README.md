@@ -35,7 +35,7 @@ The core (`ctdsm`) holds every analog leaf, the clock generator (a transistor le
 
 ## Status
 
-The whole modulator is built at schematic level and converts at every corner: the `dc` run now ends at ff_cold too, since its branch figures read 0.5 ns trapezoidal means instead of ringing time points. It holds the analog leaves and the clock generator in xschem (`cells/xschem/`, `clkgen` as 149 transistors), `ctdsm` and `ctdsm_top` in SPICE (`cells/spice/`) and the calibration logic in SystemVerilog (`rtl/`), which runs with the transistors through d_cosim, each bridge driving the receiving cell's own input inverter, and starts from its reset levels in the operating point. Pins are in `doc/cells.md`. A whole-circuit run holds 1071 MOSFETs. The bias boost and DAC1's precharge run from `rst_n`, and the comparator's calibration bias sits on its own isolated gate line, so `pb` moves less than 0.5 mV at the hand-over. The two trim searches are interleaved in the logic, but the parking clamps, common-mode boosts and balanced comparator input are not built yet, the trims' steering cascodes still move `pc` during the search, and `bias_startup` misses at ss_hot and ff_hot (see `doc/failures.md`). The behavioural model, the layout, the logic's flow and the datasheet are not built yet. Every unmet row and every part not built is listed in `signoff/pending`, which CI prints.
+The whole modulator is built at schematic level and converts at every corner: the `dc` run now ends at ff_cold too, since its branch figures read 0.5 ns trapezoidal means instead of ringing time points. It holds the analog leaves and the clock generator in xschem (`cells/xschem/`, `clkgen` as 149 transistors), `ctdsm` and `ctdsm_top` in SPICE (`cells/spice/`) and the calibration logic in SystemVerilog (`rtl/`), which runs with the transistors through d_cosim, each bridge driving the receiving cell's own input inverter, and starts from its reset levels in the operating point. Pins are in `doc/cells.md`. A whole-circuit run holds 1071 MOSFETs. The bias boost and DAC1's precharge run from `rst_n`, and the comparator's calibration bias sits on its own isolated gate line, so `pb` moves about 1 mV at most over the hand-over, against 12.9 mV before. The two trim searches are interleaved in the logic, but the parking clamps, common-mode boosts and balanced comparator input are not built yet, the trims' steering cascodes still move `pc` during the search, `bias_startup` misses at ss_hot and ff_hot, and at ff_hot the comparator's conversion case decides wrong in `compcal` and both DAC gains read low (see `doc/failures.md`). The behavioural model, the layout, the logic's flow and the datasheet are not built yet. Every unmet row and every part not built is listed in `signoff/pending`, which CI prints.
 
 ## Results
 
@@ -74,7 +74,7 @@ The 1.98 V corners run 30 mV beyond the 1.95 V to which the kit's 1.8 V models a
 
 Two commands do the whole set-up:
 
-- `make` runs the main job, the DC conversion of `ctdsm_top` at tt (calibration and 256 cycles at +0.25 FS), and prints its figures. It takes about 13 CPU minutes.
+- `make` runs the main job, the DC conversion of `ctdsm_top` at tt (calibration and 256 cycles at +0.25 FS), and prints its figures. It takes about 16 CPU minutes.
 - `make test` netlists the cells, compiles the calibration logic for d_cosim, runs the project's own tests (with the logic's Icarus unit bench), runs `signoff run` whole on each configuration in `signoff/` and prints `signoff/pending`.
 
 While designing, one bench runs at one corner with `signoff sim signoff/ctdsm.toml BENCH --corner tt`.
