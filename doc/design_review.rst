@@ -285,17 +285,17 @@ Each finding of the plan's design review is a row below, with the bench or row t
      - The comparator's calibration bias, cut at its sources at ``cal_done`` with its gates on ``pb``, takes about 0.9 pC from ``pb``.
      - serious
      - No switched group hangs on ``pb``: the bias sits on a gate line of its own behind a transmission gate.
-     - ``comp`` isolates the line before it is pulled up and its sources are cut. ``dc`` prints ``pb_step_mv``: 0.42 mV at tt, 0.15 at ff_cold, 0.27 at ss_hot against 12.9 before. ``handover_error`` reads 0.61, 0.49 and 0.73 LSB there, so it stays pending (``switched groups on pc``)
+     - ``comp`` isolates the line before it is pulled up and its sources are cut. ``dc`` prints ``pb_step_mv``: 0.27 to 1.21 mV over the corners and samples against 12.9 mV at tt before (clean-clone CI run of 1dd8a1b). ``handover_error`` reads 0.43 to 1.07 LSB in the same run, so it stays pending (``switched groups on pc``)
    * - 56
      - The swing figure reads the trapezoidal rule's point-to-point ringing and stops the ``dc`` run at ff_cold.
      - serious
      - Branch figures from currents averaged by their trapezoidal integral over about 0.5 ns; a branch off gives a swing of at least 1.
-     - ``tests/test_conversion.py`` (ringing on unequal steps, a branch truly off); the ``dc`` run at ff_cold now ends with every figure (swing 0.45)
+     - ``tests/test_conversion.py`` (ringing on unequal steps, a branch truly off); the ``dc`` runs at ff_cold now end with every figure (swing 0.38 to 0.54 in the clean-clone CI run of 1dd8a1b)
    * - 57
      - ``pb`` is disturbed at t = 0 by the bridges and drifts through the search.
      - serious
      - The ``dc`` run starts from the logic's reset levels; the aids run from the reset; ``dc`` prints the moves of ``pb`` and ``pc``.
-     - the wrapper's reset-high outputs pass an inverting bridge, and ``pb`` no longer steps at t = 0 (scratch deck of ``ctdsm_top`` at tt); ``pb_move_mv`` 0.48 mV at tt, ``pc_move_mv`` 13.6 mV, which stays open under ``switched groups on pc``
+     - the wrapper's reset-high outputs pass an inverting bridge, and ``pb`` no longer steps at t = 0 (scratch deck of ``ctdsm_top`` at tt); ``pb_move_mv`` 0.36 to 2.93 mV and ``pc_move_mv`` 8.4 to 14.0 mV over the corners (clean-clone CI run of 1dd8a1b); ``pc`` stays open under ``switched groups on pc``
    * - 58
      - The planted trim fault stops the ``gmcrange`` search at four corners and patches ``trim.sch``, which is to be drawn.
      - moderate
@@ -305,12 +305,12 @@ Each finding of the plan's design review is a row below, with the bench or row t
      - Start-up timers run out partway up a slow ramp, and a second reset returns about 40 pC to ``pb`` with no aid running.
      - serious
      - Aids run from the reset and let go by steering or isolation; ``startup`` runs three ramps and a second reset and prints DAC1's line less ``pb``.
-     - ``startup`` with 1, 10 and 100 us ramps and a second reset: ``bias_startup`` met at tt, ss_cold and ff_cold, missed at ss_hot (2.003 us) and ff_hot (4.19 us), pending; ``dac1_line_hold`` 1.57 mV at tt
+     - ``startup`` with 1, 10 and 100 us ramps and a second reset: ``bias_startup`` met at tt, ss_cold and ff_cold, missed at ss_hot (2.003 us) and ff_hot (4.21 us), pending; ``dac1_line_hold`` -9.0 to +4.3 mV over the corners (clean-clone CI run of 1dd8a1b). The bench still holds the comparator's ``cal`` low, so its calibration line is not on ``pb`` in the second reset, which stands pending
    * - 60
      - The hand-over figure in LSB at the landed code passes or fails on where the search lands.
      - serious
      - Printed in percent of the branch and judged at the corner's nominal code.
-     - ``dc`` prints ``handover_pct`` and ``handover_lsb`` at the nominal code, which it interpolates from its own trials at code 128 and at rounding (``int1_nominal_code`` 67.95 at tt against ``gmcrange``'s 65.5)
+     - ``dc`` prints ``handover_pct`` and ``handover_lsb`` at the nominal code, which it interpolates from its own trials at code 128 and at rounding (``int1_nominal_code_estimate`` 65.83 at tt against ``gmcrange``'s 65.5, clean-clone CI run of 1dd8a1b)
    * - 61
      - ``xmu`` has no baseline at ff_cold and adds loss to the lossless integrator.
      - moderate
