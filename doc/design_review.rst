@@ -321,3 +321,8 @@ Each finding of the plan's design review is a row below, with the bench or row t
      - serious
      - Every shared line, every switched gate line; isolate or steer, never cut.
      - the bias boost's gates sit on isolated lines and its sinks are cut under their cascodes; the trims' steering cascodes still switch their gates onto ``pc`` (12 to 14 mV), so the sweep stands pending as ``switched groups on pc``
+   * - 63
+     - Figures stated beyond the conditions measured.
+     - serious
+     - Each states its start; failing crossing listed.
+     - ``signoff/pending``: INT2's common-mode loop and ``bias_startup`` fail at ff, 85 C, 1.62 V; from a supply ramp INT1's search misses wider at ss_hot

@@ -43,8 +43,8 @@ All figures come from schematic simulations (no layout is drawn yet). Unless a b
 
 | row | limit | figure | status |
 |---|---|---|---|
-| `int1_cmfb_phase_margin`, `int2_cmfb_phase_margin` | at least 45 deg | 101.3 and 93.6 deg at tt (`stability`) | met at tt |
-| `bias_startup` | at most 2 us | worst of 1, 10 and 100 us ramps and a second reset: 4.21 us at ff_hot, 2.003 at ss_hot, 1.64 to 1.79 at the other corners (`startup`) | missed at ss_hot and ff_hot, pending |
+| `int1_cmfb_phase_margin`, `int2_cmfb_phase_margin` | at least 45 deg | 101.3 and 93.6 deg at tt (`stability`); at ff, 85 C, 1.62 V INT2's common-mode loop has no gain at code 128, the reset code and first trial of every search, so `int2_cmfb_phase_margin` has no value there, while INT1's keeps its margin (a scratch run of the `stability` deck at that crossing) | met at tt; INT2 fails at ff, 85 C, 1.62 V, pending |
+| `bias_startup` | at most 2 us | worst of 1, 10 and 100 us ramps and a second reset: 4.21 us at ff_hot, 2.003 at ss_hot, 1.64 to 1.79 at the other corners (`startup`); also over the limit at ff, 85 C, 1.62 V, for the same boost level as at ff_hot (a scratch run of the whole core from a supply ramp at that crossing, which `startup` does not run) | missed at ss_hot, ff_hot and ff, 85 C, 1.62 V, pending |
 | `trim_line_settle` (plan) | at most 2 us | 2.13 us at ff_hot, 1.32 to 1.73 at the other corners (`startup`) | missed at ff_hot, pending |
 | `noise_snr` (estimate) | at least 72 dB | 76.75 dB at ff_hot, 76.98 at ss_hot, 78.13 at tt, 78.38 at ss_cold, 79.3 at ff_cold (`noise`) | met |
 | `int1_trim_code`, `int2_trim_code` | codes 16 to 239 | INT1 65.5, 55.5, 72.0, 105.8, 36.9 and INT2 77.0, 71.6, 73.1, 150.6, 35.9 at tt, ss_cold, ff_hot, ss_hot, ff_cold (`gmcrange`) | met |
@@ -59,7 +59,7 @@ All figures come from schematic simulations (no layout is drawn yet). Unless a b
 | `dc_error` (3 mismatch samples a corner) | within 0.02 FS | at most 0.0156 FS in the 15 samples | met |
 | `dc_swing` | at most 0.5 | 0.5436 in ff_cold sample 3, 0.17 to 0.46 in every other run (0.5 ns means) | missed, pending |
 | `cal_cycles` | at most 48 | 43.33 in every run | met |
-| `int1_gmc_error`, `int2_gmc_error` | within 4% | interleaved searches: INT1 -1.5%, -5.7%, +6.1%, +2.9% and INT2 -2.3%, -4.1%, -5.0%, -6.6% at tt, ff_hot, ss_cold, ss_hot without mismatch; INT1 -6.9% to +11.2% and INT2 -6.1% to +4.9% over the samples | missed, pending |
+| `int1_gmc_error`, `int2_gmc_error` | within 4% | interleaved searches, started from the operating point with the supply steady (`dc`): INT1 -1.5%, -5.7%, +6.1%, +2.9% and INT2 -2.3%, -4.1%, -5.0%, -6.6% at tt, ff_hot, ss_cold, ss_hot without mismatch; INT1 -6.9% to +11.2% and INT2 -6.1% to +4.9% over the samples. From a 1 us supply ramp with the minimum 2 us reset hold, INT1's search lands further off at ss_cold and ss_hot and fails by a much wider margin at ss_hot, since the bias lines' start-up history moves its decisions (a scratch run of `ctdsm_top`; `dc` starts only from the operating point) | missed, pending |
 | `int1_gmc_error_untrimmed`, `int2_gmc_error_untrimmed` (reported) | none | INT1 +7.0% to +64.2% and INT2 -6.2% to +67.4% over the corners and samples; +28.8% and +22.1% at tt by the step method (`gmcrange`) | reported |
 | `handover_error` (plan) | at most 0.5 LSB at the nominal code | 0.70 LSB at tt, 0.50 at ff_hot, 0.94 at ss_cold, 1.07 at ss_hot, 0.43 at ff_cold, against 3.9 to 4.1 LSB before the comparator's bias was isolated | missed, pending |
 | `device_count` (plan) | at most 1150 | 1071 in every run | met |

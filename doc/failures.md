@@ -11,6 +11,7 @@ Each note is a failure met while designing a block, with its cause and fix. Ever
 - **Cascode-line mirror out of saturation.** The `vcn` mirror PMOS had -9 mV of margin at ss_hot with the highest code. A wider mirror with a lower V_DSAT fixed it.
 - **No model above L = 20 um.** An nfet_01v8 of L = 24 um gave `could not find a valid modelname`, so the longest NMOS is 20 um.
 - **C1 smaller than planned.** INT1's integrating-node devices (80/20 in the first cut, 104/20 now) add most of the capacitance per side, so the floating MIM is 4 x 1.44 pF instead of the planned 21 pF, to keep gm1 T/C1 at 1/4. The trim calibrates the total.
+- **INT2's common-mode loop out of range at the fast, hot, low-supply crossing (not fixed).** At ff, 85 C, 1.62 V with res and cap low, the `stability` deck at its code 128, the reset code and first trial of every search, finds no gain in INT2's common-mode loop and no unity crossing: the CMFB output is pushed so low that its sinks barely conduct. INT1's loop keeps its margin there, and at the trimmed code INT2's loop has gain again, so the whole circuit still calibrates and meets the DC test at that crossing (scratch runs). The loop must also hold at code 128; `int2_cmfb_phase_margin` at that crossing stands in `signoff/pending` under `crossings run`.
 
 ## trim and trim2
 
@@ -57,6 +58,7 @@ Each note is a failure met while designing a block, with its cause and fix. Ever
 - **Wrong conversion decision at ff_hot (not fixed).** Once `pb` stopped dipping as `cal` falls, `compcal` at ff_hot decided its small conversion inputs the wrong way and gave no figure (clean-clone CI run of 1dd8a1b). Two causes were found in scratch copies of the bench: in conversion the clamp held `calp` and `caln` near 1.45 V, so the idle calibration pair was half on, and the input devices' drain kick outweighed a 1 mV input. The old comparator does the same at ff_hot with `pb` held steady by 2 nF, so the dip had hidden it. A repair (clamp and memory cascodes off in conversion, two 1.5 x 1.5 um MIM capacitors against the kick) met `compcal` at tt, ss_cold and ff_hot in block runs, but it has not been through the `dc` runs and is not in the cell yet.
 - **DAC gains low at ff_hot (not diagnosed).** Since the bias boost and DAC1's precharge moved onto `rst_n`, `dacpulse` reads DAC1's gain 0.971 and DAC2's 0.984 at ff_hot, with every other corner within 1% (clean-clone CI run of 1dd8a1b). DAC2 did not change, so the bias lines at ff_hot are the first suspect.
 - **Larger boost started later.** A 450- or 600-unit boost made the 1 us ramp slower (3.6 and 7.9 us at tt), because its sink gates on `nb` are charged by the reference's 10 uA alone and `nc` waits for `nb` through `MSTART`.
+- **Bias start-up at the fast, hot, low-supply crossing (not fixed).** At ff, 85 C, 1.62 V the current of a `pb` unit under a `pc` cascode settles well after the 2 us limit, after a 1 us and a 100 us supply ramp alike, with `rst_n` released 2 us after the supply is in range and the whole core on the lines (scratch run). The cause is the one listed for ff_hot: the boost holds `pb` off the diode's own level, and `pb` relaxes after the let-go. `startup` runs only the five corners, so it did not show this; it stands in `signoff/pending` under `crossings run`.
 
 ## clkgen, ctdsm and ctdsm_top
 
@@ -91,3 +93,4 @@ Each note is a failure met while designing a block, with its cause and fix. Ever
 - **Hand-over step (partly fixed).** Switching the dumped trim units off at their cascodes moved `pb` by 42 mV, cut INT1's branch current from 41.6 to 33.6 uA and turned INT2's output branch off at ff_hot. Each bit's source gate line is now isolated from `pb` by a transmission gate before it is pulled to vdd, `pb` moves 0.22 mV, and the `dc` run at ff_hot passes the hand-over. The branch currents still rise by about 3.4% once the loop closes and settle over several microseconds to about 0.6% above their calibration values (3.55 LSB at tt, 4.39 LSB at ff_hot against 0.5), because `pb` dips by about 10 mV as the loop closes and recovers over microseconds (a scratch copy of the `dc` deck at tt with the bias lines saved). What takes the charge from `pb` there, the integrators' release or DAC2's first pulses on the shared line, is not found yet.
 - **Branch off as the loop closes at ff_cold.** In the clean-clone CI run the dc runs at ff_cold (nominal and sample 2) stopped at `cal_done`, where INT1's output-branch source current fell from 20.4 to 12.0 uA and INT2's from 7.4 to -1.2 uA for an instant. This is the same dip of `pb` as the loop closes, deepest where the trimmed bias is least, and it is not fixed yet.
 - **Planted fault stopped the bench.** On the `gmcrange` bench as it now stands, the patched copy of `trim_replica_dump_cascode_gate` stops in the code search at four corners ("gm/C does not rise with code"), so the fault is not caught there. It stands in `signoff/pending` until it is remade.
+- **Search result moves with the start-up history (not fixed).** The `dc` bench starts from an operating point with the supply steady, and its gm/C figures hold only for that start. In a scratch run of `ctdsm_top` from a 1 us supply ramp, with `rst_n` held low for the minimum 2 us and released asynchronously, the 10 uA reference and the input through 1 Mohm and `csrc` per side, INT1's search ended at the same code at tt, ss_cold, ff_hot and ss_hot, further off at ss_cold, and at ss_hot far from where the same run ends when started from the operating point. The bias lines' history after the boost lets go moves the decisions. The gm/C rows in `signoff/pending` say so.
