@@ -47,14 +47,14 @@ SAVED = (["v(clk4x)", "v(rst_n)", "v(cal_done)", "v(xtop.off)", "v(dout)", "i(vs
 
 # DECK
 
-def levels():
-    """The SPICE levels above the leaves, with the project root put in for $ROOT."""
+def levels(root):
+    """The SPICE levels above the leaves, with root put in for $ROOT."""
     lines = []
     for name in LEVELS:
         path = os.path.join(ROOT, "cells", "spice", f"{name}.spice")
         try:
             with open(path) as handle:
-                lines += handle.read().replace("$ROOT", ROOT).splitlines()
+                lines += handle.read().replace("$ROOT", root).splitlines()
         except OSError as error:
             raise MeasureError(f"cannot read {path}: {error.strerror}") from None
     return lines
@@ -71,7 +71,9 @@ def deck(corner, stop, max_step=MAX_STEP):
         f".include {corner.header}",
         f".include {corner.netlist}",
         f".include {standard_cells}",
-        *levels(),
+        # ngspice lowers the case of d_cosim's file name, so the logic is found through a path relative
+        # to the run folder, whose names are lower case, and a clone under a capitalised folder still runs.
+        *levels(os.path.relpath(ROOT, corner.directory)),
         "",
         f"Vsupply vdd 0 {corner.vdd}",
         "Iref vdd iref 10u",

@@ -1,4 +1,6 @@
+import shutil
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -35,3 +37,16 @@ def test_saved_vectors_cover_the_measurements():
     for name in ("v(inp)", "v(xtop.off)", "v(xtop.xcore.pb)", "v(xtop.xcore.pc)", "v(xtop.xcore.i2n)", "i(v.xtop.xcore.vb2n)", "i(v.xtop.xcore.vd1an)", "v(xtop.t2h)",
                  "@m.xtop.xcore.xint2.xmnon.msky130_fd_pr__nfet_01v8[gm]"):
         assert name in dc_bench.SAVED
+
+
+def test_logic_is_found_from_a_capitalised_clone(tmp_path, monkeypatch):
+    clone = tmp_path / "Clone"
+    shutil.copytree(Path(dc_bench.ROOT) / "cells" / "spice", clone / "cells" / "spice")
+    monkeypatch.setattr(dc_bench, "ROOT", str(clone))
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    run = clone / "build" / "signoff" / "ctdsm" / "spec" / "dc" / "tt"
+    corner = SimpleNamespace(header="header.spice", netlist="cells.spice", vdd=1.8, csrc=1e-12, directory=str(run))
+    card = next(line for line in dc_bench.deck(corner, 1e-6) if "sim_args" in line)
+    path = card.split('sim_args=["', 1)[1].split('"', 1)[0]
+    assert path == path.lower()
+    assert (run / path).resolve() == (clone / "build" / "rtl" / "ctdsm_cal.vvp").resolve()
