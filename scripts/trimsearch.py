@@ -69,7 +69,12 @@ def run_deck(corner, name, lines):
     log_path = os.path.join(corner.directory, f"{name}.log")
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
-    result = subprocess.run(["ngspice", "-b", path], cwd=corner.directory, capture_output=True, text=True)
+    # Huge pages for ngspice's heap: eight whole-circuit runs started together took 4.7% less time each with them
+    # (a scratch schematic deck of ctdsm_top at tt, run to 0.8 us after the release). Only where memory lies changes,
+    # not what is computed; a glibc without this tunable ignores it.
+    environment = dict(os.environ, GLIBC_TUNABLES="glibc.malloc.hugetlb=1")
+    result = subprocess.run(["ngspice", "-b", path], cwd=corner.directory, capture_output=True, text=True,
+                            env=environment)
     log = result.stdout + result.stderr
     with open(log_path, "w") as handle:
         handle.write(log)

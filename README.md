@@ -64,7 +64,7 @@ All figures come from schematic simulations (no layout is drawn yet). Unless a b
 | `handover_error` (plan) | at most 0.5 LSB at the nominal code | 0.70 LSB at tt, 0.50 at ff_hot, 0.94 at ss_cold, 1.07 at ss_hot, 0.43 at ff_cold, against 3.9 to 4.1 LSB before the comparator's bias was isolated | missed, pending |
 | `device_count` (plan) | at most 1150 | 1071 in every run | met |
 | `pb_handover_step`, `pb_search_move`, `pc_search_move` (reported) | none | `pb` 0.27 to 1.21 mV over the first eight periods and 0.36 to 2.93 mV over the search, `pc` 8.4 to 14.0 mV over the search (`dc`) | reported |
-| `dc_cpu` (reported) | none | 1107 to 1283 CPU s for the tt samples, and the whole CI run took 68 minutes of wall time on 8 cores; in the clean-clone CI run of a5f4a02 on the same machine a day later, with the same benches, 2300 to 2580 CPU s a run and 132 minutes whole, and in that of 9f2eeeb 2483 to 2505 CPU s for the tt samples and 139 minutes whole | reported, pending |
+| `dc_cpu` (reported) | none | 1107 to 1283 CPU s for the tt samples, and the whole CI run took 68 minutes of wall time on 8 cores; in the clean-clone CI run of a5f4a02 on the same machine a day later, with the same benches, 2300 to 2580 CPU s a run and 132 minutes whole, and in that of 9f2eeeb 2483 to 2505 CPU s for the tt samples and 139 minutes whole (schematic) | reported, pending |
 | `power` | at most 1.2 mW with the logic | 0.887 mW at tt, transistors only (`dc`) | pending until the logic's power is added |
 | model and logic rows | see `signoff/ctdsm.limits.toml` | not run | not built, pending |
 
@@ -74,7 +74,7 @@ The 1.98 V corners run 30 mV beyond the 1.95 V to which the kit's 1.8 V models a
 
 Two commands do the whole set-up:
 
-- `make` runs the main job, the DC conversion of `ctdsm_top` at tt (calibration and 256 cycles at +0.25 FS), and prints its figures. A tt run took 18 to 21 CPU minutes in the clean-clone CI run of 1dd8a1b and 41 to 42 in that of 9f2eeeb, on the same machine on different days.
+- `make` runs the main job, the DC conversion of `ctdsm_top` at tt (calibration and 256 cycles at +0.25 FS), and prints its figures. A tt run of the schematic took 18 to 21 CPU minutes in the clean-clone CI run of 1dd8a1b and 41 to 42 in that of 9f2eeeb, on the same machine on different days.
 - `make test` netlists the cells, compiles the calibration logic for d_cosim, runs the project's own tests (with the logic's Icarus unit bench), runs `signoff run` whole on each configuration in `signoff/` and prints `signoff/pending`.
 
 While designing, one bench runs at one corner with `signoff sim signoff/ctdsm.toml BENCH --corner tt`.
