@@ -69,9 +69,9 @@ def run_deck(corner, name, lines):
     log_path = os.path.join(corner.directory, f"{name}.log")
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
-    # Huge pages for ngspice's heap: eight whole-circuit runs started together took 4.7% less time each with them
-    # (a scratch schematic deck of ctdsm_top at tt, run to 0.8 us after the release). Only where memory lies changes,
-    # not what is computed; a glibc without this tunable ignores it.
+    # Huge pages for ngspice's heap. Of eight scratch schematic decks of ctdsm_top at tt, run to 0.8 us after the
+    # release and started together, the four with them took 8% less time, with the same 23255 Newton iterations.
+    # A glibc without this tunable ignores it.
     environment = dict(os.environ, GLIBC_TUNABLES="glibc.malloc.hugetlb=1")
     result = subprocess.run(["ngspice", "-b", path], cwd=corner.directory, capture_output=True, text=True,
                             env=environment)

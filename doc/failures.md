@@ -80,7 +80,7 @@ Each note is a failure met while designing a block, with its cause and fix. Ever
 - **Maximum step.** A 10 ns maximum step gave the same final codes (32 and 64), `cal_cycles` and power as 0.5 ns in a whole `dc` run at tt, with the mean one count away and 12% less CPU time.
 - **Looser tolerances to cut the `dc` run (not used).** The clean-clone CI run of a5f4a02 took 132 minutes on this machine, with each `dc` run at 2300 to 2580 CPU seconds. Four `dc` runs at tt started together (scratch worktrees, schematic) gave: unchanged, 2600 CPU s, INT2 at code 80 and `handover_lsb` 0.70; `reltol=0.002`, 2185 s; `xtrtol=14`, 2215 s; both, 1816 s. Each looser setting moved INT2's final code (77 with either alone, 63 with both) and with it `handover_lsb` (0.44 with either alone), and with both a branch went off (swing 1.6). INT2's last decisions thus lie within the solver's error of the comparator's threshold, so the solver settings stay as they are and the run time stays open in `signoff/pending`.
 - **Logic not found from a capitalised clone.** ngspice lowers the case of d_cosim's `sim_args`, so in a clean clone under a folder named with capitals the `dc` run found no logic, never calibrated and stopped with "waveform never rises through 0.9". The deck now names the logic's file relative to the run folder, whose names are lower case.
-- **Where a `dc` run's time goes (not fixed).** A scratch copy of the tt deck (schematic) run to 0.8 us after the release took about 48 time points per `clk4x` period and 4.6 Newton iterations per point, with 76% of its time in device evaluation, 11% in factoring and 5956 equations for 1071 MOSFETs. During the search about three quarters of the points fall within 1 ns after a clock edge. Run side by side against the unchanged deck, none of these cut it: the logic's clock and count inputs gated after `cal_done` (as many points), 15 fF on `cnt0`, `cnt1` and `dec`, `xmu=0.45`, `itl4` of 20 or 40 (the same iterations), a 1 ns source ramp through a kit clock buffer, a 500 ohm clock source, `ngbehavior=hsa` (24% less memory, the same time) and huge pages for ngspice's heap (4%). `bypass=1` saved 21% but moved operating-point nodes by up to 1.5 V. Eight such runs started together took 1.3 to 2 times as long each as one alone.
+- **Where a `dc` run's time goes (not fixed).** A scratch copy of the tt deck (schematic) run to 0.8 us after the release took about 48 time points per `clk4x` period and 4.6 Newton iterations per point, with 76% of its time in device evaluation, 11% in factoring and 5956 equations for 1071 MOSFETs. During the search about three quarters of the points fall within 1 ns after a clock edge. Run side by side against the unchanged deck, none of these cut it: the logic's clock and count inputs gated after `cal_done` (as many points), 15 fF on `cnt0`, `cnt1` and `dec`, `xmu=0.45`, `itl4` of 20 or 40 (the same iterations), a 1 ns source ramp through a kit clock buffer, a 500 ohm clock source, `ngbehavior=hsa` (24% less memory, the same time) and huge pages for ngspice's heap (4%; 8% in a later paired trial with the same iterations, so the command benches now use them). `bypass=1` saved 21% but moved operating-point nodes by up to 1.5 V. Eight such runs started together took 1.3 to 2 times as long each as one alone.
 - **Reference vector lost between analyses.** In `compcal` a vector made with `let` after the first `tran` was gone once the second `tran` opened a new plot, so the measured reference is echoed before `alterparam` and `reset`.
 - **Hand-over figure from the wrong instant.** The branch currents change two periods before `cal_done`, when `off` rises, so the hand-over figure is referred to the period before `off` rises, not to `cal_done`.
 - **Bridges stepped at t = 0.** In the operating point d_cosim holds every output at 0, not at the bridges' `out_undef`, and applies the logic's reset only after t = 0, so the outputs that reset high rose at t = 0 and kicked `pb` by 12.4 mV and `pc` by 5.0 mV (a scratch deck of `ctdsm_top` at tt with `rst_n` low). Setting `out_undef` to the reset levels changed nothing. Those nine outputs now leave the d_cosim wrapper inverted and pass a bridge of inverted levels, and `pb` no longer moves at t = 0 (under 1e-9 mV in the same deck).
